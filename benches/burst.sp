@@ -1,0 +1,47 @@
+nipox bursts at codes 0, 31 and 0, a power-down pulse and a fresh enable
+.include ../circuits/nipox.spice
+.include fixture.spice
+.param vdd=1.2 vddb=1.8
+
+vvddc vddc 0 {vdd}
+vvddb vddb 0 {vddb}
+
+* bursts at 1, 51, 86 and 1400 ns; pd pulse at 112 ns with en still high
+ven en_s 0 pwl(0 0 1n 0 1.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 76n {vdd} 76.1n 0
++ 86n 0 86.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1430n {vdd} 1430.1n 0)
+ren en_s en 50
+vpd pd_s 0 pwl(0 0 112n 0 112.1n {vdd} 117n {vdd} 117.1n 0)
+rpd pd_s pd 50
+
+* code 0, then 31 from 46 ns, then 0 from 81 ns
+vtrim0 trim0_s 0 pwl(0 0 46n 0 46.1n {vdd} 81n {vdd} 81.1n 0)
+rtrim0 trim0_s trim0 50
+vtrim1 trim1_s 0 pwl(0 0 46n 0 46.1n {vdd} 81n {vdd} 81.1n 0)
+rtrim1 trim1_s trim1 50
+vtrim2 trim2_s 0 pwl(0 0 46n 0 46.1n {vdd} 81n {vdd} 81.1n 0)
+rtrim2 trim2_s trim2 50
+vtrim3 trim3_s 0 pwl(0 0 46n 0 46.1n {vdd} 81n {vdd} 81.1n 0)
+rtrim3 trim3_s trim3 50
+vtrim4 trim4_s 0 pwl(0 0 46n 0 46.1n {vdd} 81n {vdd} 81.1n 0)
+rtrim4 trim4_s trim4 50
+
+* varactor at mid-range, then 0.3 V and 1.5 V late in the first burst
+vtune vtune_s 0 pwl(0 0.9 20n 0.9 20.1n 0.3 30n 0.3 30.1n 1.5 41n 1.5 41.1n 0.9)
+rtune vtune_s vtune 1k
+
+xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
+xport rfp rfn vpk tester_port
+
+* ngspice's devices are silent in a transient, so the tank gets a seeded noise current:
+* 2 uA rms over 50 GHz is the thermal noise of about 180 ohm across it
+inoise xdut.dn xdut.dp dc 0 trrandom(2 10p 0 2u 0)
+.tran 10p 1440n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata burst.txt v(rfp,rfn) v(en) v(pd)
+.endc
+.end

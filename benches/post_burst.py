@@ -1,0 +1,61 @@
+"""Judge the burst record: oscillation, trim, varactor, stop and the power-down pulse."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from nipox import wave
+
+STEP_MIN_HZ = 5e6
+SHIFT_MIN_HZ = 1e6
+AMPLITUDE_MIN_V = 0.3
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = wave.read_table(Path(os.environ["SIGNOFF_DIR"]) / "burst.txt", ["vout", "en", "pd"])
+    time, vout = table["time"], table["vout"]
+    window = lambda start, stop: (time, vout, start * 1e-9, stop * 1e-9)
+
+    checks = {}
+    first = wave.amplitude(*window(12, 20))
+    checks["first burst oscillates"] = first > AMPLITUDE_MIN_V
+    middle = wave.frequency(*window(12, 20))
+    low = wave.frequency(*window(24, 30))
+    high = wave.frequency(*window(35, 41))
+    checks["varactor raises f at 0.3 V"] = low - middle >= SHIFT_MIN_HZ
+    checks["varactor lowers f at 1.5 V"] = middle - high >= SHIFT_MIN_HZ
+
+    top = wave.frequency(*window(65, 76))
+    checks["code 31 oscillates"] = wave.amplitude(*window(65, 76)) > AMPLITUDE_MIN_V
+    checks["trim lowers f"] = middle - top >= 31 * STEP_MIN_HZ
+    third = wave.amplitude(*window(100, 112))
+    checks["code 0 again"] = third > AMPLITUDE_MIN_V and abs(wave.frequency(*window(100, 112)) - middle) < 2e6
+
+    stops = []
+    for falling, reference in ((41, first), (76, wave.amplitude(*window(65, 76)))):
+        edge = wave.edge_time(time, table["en"], vdd / 2, rising=False, after=(falling - 1) * 1e-9)
+        stops.append(wave.stop_time(time, vout, edge, reference))
+    pulse = wave.edge_time(time, table["pd"], vdd / 2, after=110e-9)
+    stops.append(wave.stop_time(time, vout, pulse, third))
+    checks["no burst without a fresh edge"] = wave.amplitude(*window(150, 1300)) < 0.05 * third
+    fourth = wave.amplitude(*window(1415, 1430))
+    checks["fresh edge starts"] = fourth > AMPLITUDE_MIN_V and abs(20 * math.log10(fourth / third)) < 1
+
+    for name, passed in checks.items():
+        print(f"check {name}: {'pass' if passed else 'FAIL'}")
+    print(f"f_code0_ghz = {middle / 1e9:.5f}")
+    print(f"f_code31_ghz = {top / 1e9:.5f}")
+    print(f"shift_low_mhz = {(low - middle) / 1e6:.3f}")
+    print(f"shift_high_mhz = {(high - middle) / 1e6:.3f}")
+    print(f"t_stop_ns = {max(stops) * 1e9:.3f}")
+    print(f"ok = {int(all(checks.values()))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except wave.MeasureError as error:
+        print(f"burst figures failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,50 @@
+"""Peak oxide stress on every MOS of the macro through a burst, a tuning sweep and power-down."""
+
+import os
+import sys
+from pathlib import Path
+
+from nipox import netlist, sim, wave
+
+TOP_PORTS = "vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk".split()
+
+
+def main():
+    run = sim.environment()
+    vdd, vddb = run["vdd"], run["vddb"]
+    code = int(float(os.environ["SIGNOFF_CODE"]))
+
+    text = run["netlist"].read_text() + "\n" + (sim.ROOT / "circuits" / "nipox.spice").read_text()
+    devices = netlist.devices(netlist.read_subcircuits(text), "nipox", "xdut", TOP_PORTS)
+
+    deck = sim.macro_deck(
+        run, "stress", vdd=vdd, vddb=vddb,
+        en=[(0, 0), (1e-9, 1), (55e-9, 0)], pd=[(0, 0), (65e-9, 1), (72e-9, 0)],
+        trim=[(0, code)], vtune=[(0, 0.9), (20e-9, 0.9), (20.1e-9, 0.3), (32e-9, 0.3), (32.1e-9, 1.5), (45e-9, 1.5), (45.1e-9, 0.9)],
+        stop=80e-9, step=2e-12, saves=[])
+    folder = run["folder"]
+    (folder / "stress.sp").write_text(deck)
+    sim.run_ngspice(folder, "stress")
+
+    voltages = netlist.node_voltages(netlist.read_raw(folder / "stress.raw"))
+    worst = wave.worst_stress(devices, voltages)
+    for group in ("thin", "thick"):
+        if group not in worst:
+            raise netlist.NetlistError(f"the macro has no {group}-oxide device")
+        volts, device, pair = worst[group]
+        print(f"worst {group}: {volts:.3f} V, v{pair} of {device}")
+    counts = {group: sum(one[1] == group for one in devices) for group in ("thin", "thick")}
+    print(f"devices: {counts['thin']} thin, {counts['thick']} thick")
+    print(f"thin_max_v = {worst['thin'][0]:.4f}")
+    print(f"thick_max_v = {worst['thick'][0]:.4f}")
+    print(f"drain_peak_v = {max(voltages['xdut.dp'].max(), voltages['xdut.dn'].max()):.4f}")
+    (folder / "stress.raw").unlink()
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, wave.MeasureError, netlist.NetlistError, KeyError) as error:
+        print(f"stress bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

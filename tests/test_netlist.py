@@ -1,0 +1,64 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from nipox import netlist
+
+TEXT = """
+* two levels
+.subckt inner a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xm2 mid a
++ b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+xr1 mid b vss sky130_fd_pr__res_high_po w=1 l=10
+.ends inner
+.subckt outer in out VSS
+x1 in out VSS inner
+x2 out in 0 inner
+X3 in n9 VSS VSS sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends outer
+"""
+
+
+def test_devices_with_ngspice_names():
+    found = netlist.devices(netlist.read_subcircuits(TEXT), "outer", "xdut", ["p", "q", "0"])
+    assert ("xdut.x1.xm1", "thin", "p", "q", "0") in found
+    assert ("xdut.x1.xm2", "thick", "xdut.x1.mid", "p", "q") in found
+    assert ("xdut.x2.xm1", "thin", "q", "p", "0") in found
+    assert ("xdut.x3", "thin", "p", "xdut.n9", "0") in found
+    assert len(found) == 5
+
+
+@pytest.mark.parametrize("text, top, nodes", [
+    (TEXT, "missing", ["p", "q", "0"]),
+    (TEXT, "outer", ["p", "q"]),
+    (TEXT.replace("inner\n.subckt outer", "inner\n.subckt outer").replace("x2 out in 0 inner", "x2 out in 0 unknown"), "outer", ["p", "q", "0"]),
+])
+def test_bad_hierarchy_fails(text, top, nodes):
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(netlist.read_subcircuits(text), top, "xdut", nodes)
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_subcircuits(".subckt lone a b\nr1 a b 1k\n")
+
+
+def test_read_raw_of_a_real_run(tmp_path):
+    (tmp_path / "rc.sp").write_text("rc step\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 5n\n"
+                                    ".control\nset num_threads=1\nrun\nwrite rc.raw\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True, capture_output=True)
+    voltages = netlist.node_voltages(netlist.read_raw(tmp_path / "rc.raw"))
+    assert voltages["a"][-1] == pytest.approx(1.0)
+    assert voltages["b"][-1] == pytest.approx(1 - np.exp(-4), abs=0.02)
+    assert not voltages["0"].any()
+
+
+def test_cut_raw_fails(tmp_path):
+    broken = tmp_path / "cut.raw"
+    broken.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n" + bytes(16))
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_raw(broken)
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_raw(tmp_path / "absent.raw")
