@@ -1,0 +1,22 @@
+* nipox enable, power-down and code latch logic
+
+.subckt nipox_ctrl VDDC VSS EN PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CORE_ON REF_ON C0 C1 C2 C3 C4
+
+* power-down decode
+xref_on PD VSS VSS VDDC VDDC REF_ON sky130_fd_sc_hd__inv_2 $ x2 drives a level shifter and the latch reset
+
+* arming latch
+* D is tied to VDDC directly, so the latch can only be set by en going low after pd is released.
+xarmed VDDC EN REF_ON VSS VSS VDDC VDDC armed sky130_fd_sc_hd__dlrtn_1 $ x1 drives one and2 input
+
+* core enable
+xcore_on EN armed VSS VSS VDDC VDDC CORE_ON sky130_fd_sc_hd__and2_4 $ x4 drives the footer taper, a shifter and five latch gates
+
+* code latch
+xcode0 TRIM0 CORE_ON VSS VSS VDDC VDDC C0 sky130_fd_sc_hd__dlxtn_1 $ x1 drives 20 fF and one pull driver
+xcode1 TRIM1 CORE_ON VSS VSS VDDC VDDC C1 sky130_fd_sc_hd__dlxtn_1 $ x1 drives 20 fF and one pull driver
+xcode2 TRIM2 CORE_ON VSS VSS VDDC VDDC C2 sky130_fd_sc_hd__dlxtn_1 $ x1 drives 20 fF and one pull driver
+xcode3 TRIM3 CORE_ON VSS VSS VDDC VDDC C3 sky130_fd_sc_hd__dlxtn_1 $ x1 drives 20 fF and one pull driver
+xcode4 TRIM4 CORE_ON VSS VSS VDDC VDDC C4 sky130_fd_sc_hd__dlxtn_1 $ x1 drives 20 fF and one pull driver
+
+.ends nipox_ctrl
