@@ -38,10 +38,10 @@ let step = 0
 while step < 32
   alterparam code = $&step
   reset
-  ac lin 401 2.0g 3.0g
+  ac lin 601 2.0g 3.5g
   let reactance = imag(v(xdut.dp) - v(xdut.dn))
-  meas ac resonance when reactance=0 fall=1
-  echo "resonance $&step $&resonance"
+  meas ac fres when reactance=0 fall=1
+  echo "resonance $&step $&fres"
   let step = step + 1
 end
 .endc

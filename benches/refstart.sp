@@ -42,7 +42,7 @@ let target = 0.9 * i_final
 meas tran t_up when i(vmeter)=$&target rise=1 from=3u
 let t_start = (t_up - t_release) * 1e6
 let iref_ua = i_final * 1e6
-let started = (i_ramp > 5e-6) & (i_off < 0.02 * i_final) & (abs(i_ramp / i_final - 1) < 0.05)
+let started = (i_ramp gt 5e-6) * (i_off lt 0.02 * i_final) * (abs(i_ramp / i_final - 1) lt 0.05) * (t_start lt 1)
 echo "t_start_us = $&t_start"
 echo "iref_ua = $&iref_ua"
 echo "started = $&started"

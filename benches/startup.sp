@@ -29,7 +29,8 @@ rtune vtune_s vtune 1k
 xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
 xport rfp rfn vpk tester_port
 
-.ic v(xdut.dp)={vdd+0.5m} v(xdut.dn)={vdd-0.5m}
+* about 1 mV tank seed at t = 0: 1 fC into the differential tank capacitance
+iseed xdut.dn xdut.dp pulse(0 50u 0 10p 10p 20p 1)
 .tran 2p 60n
 .option interp
 

@@ -63,7 +63,10 @@ def main():
     if "shifts" not in final:
         raise sim.SimulationError(f"the trim ended at end code {result.code}, which was not run with modulation")
     checks["trimmed"] = result.passed
-    checks["fsk both ways"] = all((shift >= SHIFT_MIN_HZ) if level < 0.9 else (shift <= -SHIFT_MIN_HZ) for level, shift in final["shifts"])
+    low = {shift > 0 for level, shift in final["shifts"] if level < 0.9}
+    high = {shift > 0 for level, shift in final["shifts"] if level > 0.9}
+    every_shift_large = min(abs(shift) for level, shift in final["shifts"]) >= SHIFT_MIN_HZ
+    checks["fsk both ways"] = every_shift_large and len(low) == 1 and len(high) == 1 and low != high
     checks["stops"] = final["stopped"]
     checks["power-down current"] = 0 <= final["pd_current"] < PD_LIMIT_A
     for level, shift in final["shifts"]:

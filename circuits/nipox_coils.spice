@@ -3,16 +3,16 @@
 .subckt nipox_coils VDDC DP DN XP XN RFP RFN
 
 * tank coil halves, centre tap on vddc
-lhalfp VDDC tapp 5n  $ 5 nh a half, k 0.5, tunes about 1.4 pf a side at 2.44 ghz
-rhalfp tapp DP 7.7  $ q 10 at 2.44 ghz
-lhalfn VDDC tapn 5n  $ mirror of the p half
-rhalfn tapn DN 7.7  $ q 10 at 2.44 ghz
+lhalfp VDDC tapp 1.333n  $ 2 nh a side for the differential mode; a larger coil lets the output branch pull a mode near 0.7 ghz
+rhalfp tapp DP 3.07  $ q 10 at 2.44 ghz on the differential inductance
+lhalfn tapn VDDC 1.333n  $ written from the tap outward so the differential mode sees l(1+k)
+rhalfn tapn DN 3.07  $ q 10 at 2.44 ghz on the differential inductance
 ktank lhalfp lhalfn 0.5  $ a centre-tapped spiral couples its halves by about half
 
 * output coils in series with the output capacitors
-loutp XP outp 6.5n  $ leaves about 80 ohm inductive per side after co
-routp outp RFP 10  $ q 10 at 2.44 ghz
-loutn XN outn 6.5n  $ mirror of the p side
-routn outn RFN 10  $ q 10 at 2.44 ghz
+loutp XP outp 4n  $ with co leaves about 43 ohm inductive, 90 ohm in parallel at the drain
+routp outp RFP 6.1  $ q 10 at 2.44 ghz
+loutn XN outn 4n  $ mirror of the p side
+routn outn RFN 6.1  $ q 10 at 2.44 ghz
 
 .ends nipox_coils

@@ -7,10 +7,12 @@ xref_on PD VSS VSS VDDC VDDC REF_ON sky130_fd_sc_hd__inv_2 $ x2 drives a level s
 
 * arming latch
 * D is tied to VDDC directly, so the latch can only be set by en going low after pd is released.
-xarmed VDDC EN REF_ON VSS VSS VDDC VDDC armed sky130_fd_sc_hd__dlrtn_1 $ x1 drives one and2 input
+xarmed VDDC EN REF_ON VSS VSS VDDC VDDC armed sky130_fd_sc_hd__dlrtn_1 $ x1 drives one nand2 input
 
 * core enable
-xcore_on EN armed VSS VSS VDDC VDDC CORE_ON sky130_fd_sc_hd__and2_4 $ x4 drives the footer taper, a shifter and five latch gates
+* The and is split into a nand and a wide inverter, because and2_4 needed 7.7 ns to drive the 0.15 pF on core_on at ss and -40 C.
+xcore_on_b EN armed VSS VSS VDDC VDDC core_on_b sky130_fd_sc_hd__nand2_8 $ x8 drives the clkinv_16 input
+xcore_on core_on_b VSS VSS VDDC VDDC CORE_ON sky130_fd_sc_hd__clkinv_16 $ x16 drives the footer taper, a shifter and five latch gates
 
 * code latch
 xcode0 TRIM0 CORE_ON VSS VSS VDDC VDDC C0 sky130_fd_sc_hd__dlxtn_1 $ x1 drives 20 fF and one pull driver

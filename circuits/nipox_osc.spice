@@ -1,9 +1,9 @@
 * nipox oscillator core
 
 .subckt nipox_bank_unit P N G PULL VSS
-xtop P a sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ about 14 fff, sized from the 8.5 mhz step with the switch off capacitance
-xswitch a G b VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ thick, the off switch sees most of the drain swing
-xbottom b N sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ mirror of the top plate
+xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  $ about 29 ff, two in series less the off switch give the 8.5 mhz step
+xswitch a G b VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ thick, the off switch sees most of the drain swing; 7 um trades on-state loss against off capacitance
+xbottom b N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  $ mirror of the top plate
 xpulla a PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kohm, far above the plate reactance
 xpullb b PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ same as the a side
 .ends nipox_bank_unit
@@ -16,39 +16,43 @@ xp OUT IN VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 .subckt nipox_osc VDDC VDDB VSS DP DN XP XN VGB VCAS CORE_ON VTUNE C0 C1 C2 C3 C4 G0 G1 G2 G3 G4
 
 * switch pair and cascodes
-xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 7 ohm on, so the switch loss stays near 10 %
-xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of m1p
-xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ thick, carries the drain peak; wide to match m1 on resistance
-xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=60 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirror of m2p
+xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=80 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ 400 um, a few ohms at full gate swing; shared diffusions
+xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=80 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ mirror of m1p
+xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=100 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 1 mm keeps its drop near 0.1 v at the drain minimum
+xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=100 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ mirror of m2p
 
 * cross feedback and gate bias
-xcfp DP gn sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.4 pf against about 0.2 pf of m1 gate, gate swing near 2/3 of the drain
-xcfn DN gp sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ mirror of xcfp
-xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kohm, far above the gate reactance
-xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrgp
+xcfp DP gn sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pf against the m1 gate, gate swing about 2/3 of the drain
+xcfn DN gp sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ mirror of xcfp
+xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ about 3 kohm, far above the gate reactance; settles the kick from the footer edge within a few ns
+xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ mirror of xrgp
 
 * footer and its taper
-xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 2 ohm, well below the switch
-xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small load on the logic buffer
-xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the n width for equal edges
-xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of ten into the footer gate
-xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width
+xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2 mm, under 1 ohm, costs about 0.7 mw
+xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 pf on the logic buffer
+xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width for equal edges
+xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of about four into the footer gate
+xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=64 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width; sized for 90 % within 1.5 ns at ss and -40 c
 
 * varactors behind coupling capacitors
-xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 55 ff, keeps the varactor oxide under 1.95 v
-xccvn DN vgn sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ mirror of xccvp
-xvarp VTUNE vgp VTUNE VDDB sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ gives a few mhz over the vtune range
-xvarn VTUNE vgn VTUNE VDDB sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
-xrvp vgp VDDC VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ gate bias at vddc, far above the varactor reactance
-xrvn vgn VDDC VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrvp
+xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 ff, close to the depleted varactor so the gate sees half the drain swing
+xccvn DN vgn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ mirror of xccvp
+xvarp VTUNE vgp VTUNE VDDB sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverts only above vtune 1.2 v because of the well bias
+xvarn VTUNE vgn VTUNE VDDB sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
+xrvp vgp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ gate at vgb draws no current; keeps the gate trough above vddb - 1.95 v
+xrvn vgn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrvp
 
 * corner-stable tank capacitance
-xfixp VSS DP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ thick gate oxide moves about 4 % over the corners, far less than mim or junctions
-xfixn VSS DN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
+xcfixp DP fixp sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ 8.8 pf, seven times the mos capacitor; mim and thick oxide move in opposite directions over the corners
+xcfixn DN fixn sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ mirror of xcfixp
+xfixp VSS fixp VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ thick oxide in accumulation, 1.25 pf, moves about 3 % over the corners
+xfixn VSS fixn VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
+xrfixp fixp VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ gate held at vddb, at least 0.6 v of accumulation left at the swing trough
+xrfixn fixn VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrfixp
 
 * output capacitors
-xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ about 2.9 pf, sets the series branch reactance with the output coil
-xcon DN XN sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ mirror of xcop
+xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pf, with the 4 nh output coil each drain sees about 90 ohm
+xcon DN XN sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ mirror of xcop
 
 * bank, bit i has 2^i units
 xdrv0 VDDC VSS C0 pull0 nipox_bank_driver

@@ -1,7 +1,11 @@
 Design notes
 ============
 
-Each entry gives a failure met while designing nipox, its cause and the fix.
+Each entry gives a failure met while designing nipox, its cause and the fix. The figures
+come from standalone ngspice decks of the block concerned, with ideal sources in place of
+the neighbouring blocks, at tt unless a corner is named. They were run while designing and
+are not kept in the repository. Figures of the whole macro are in the README, each with
+the bench that made it.
 
 Cross feedback wired to its own gate
 ------------------------------------
@@ -49,3 +53,112 @@ which the coil already carries the matching current, so the imbalance decays as 
 no RF seed remains. A short current pulse across the tank (50 uA for 20 ps, about 1 mV
 of tank voltage) seeds the oscillation instead. The startup bench must be changed to
 this stimulus.
+
+Output branch of about 200 ohm
+------------------------------
+
+With a 6.5 nH output coil the series branch looked like about 200 ohm in parallel at each
+drain, so the drain swing of about VDDC delivered only 4.6 dBm. A 4 nH coil with 3.6 pF of
+output capacitance leaves about 43 ohm of inductive reactance and about 90 ohm in parallel
+at each drain, which raised the output to about 10 dBm at tt.
+
+Tank coil coupling of the wrong sign
+------------------------------------
+
+The n half of the tank coil was written from VDDC to its tap with a positive coupling
+factor, so the differential mode saw L(1 - k) and the coil carried about three times the
+intended current. The n half is now written from the tap outward, so the differential
+mode sees L(1 + k).
+
+Low-frequency mode through the output branch
+--------------------------------------------
+
+With 7.5 nH a side for the differential mode, the core oscillated near 0.7 GHz, where the
+output branch is capacitive and resonates with the tank coil. A tank of 2 nH a side keeps
+the loss conductance at low frequency high enough that this mode cannot start.
+
+Switch gates kicked by the footer edge
+--------------------------------------
+
+When the footer turned on, the tail fell from about 0.6 V to 0 and pulled the switch gates
+about 80 mV low through their bias resistors for some 30 ns, so the core did not start at
+VGB 0.8 V. The gate bias resistors were reduced from 20 kohm to about 3 kohm.
+
+Fixed capacitance leaving inversion
+-----------------------------------
+
+An nfet MOS capacitor with its gate on the drain left inversion at every drain trough, so
+its capacitance moved with the swing. The fixed capacitance is now a thick pfet held in
+accumulation with its gate at VDDB through res_high_po, behind an 8.8 pF MIM capacitor.
+The MIM and the thick oxide move in opposite directions over the corners, so the series
+pair moves by less than 1 %.
+
+Corner-stable share below the plan
+----------------------------------
+
+The corner-stable path is 51 % of the code-0 tank capacitance, not the 65 % sought. The
+weighted movement is 4.4 to 4.5 % at code 0 and 6.8 to 7.2 % at code 31, inside the
+8.5 % that the trim range allows, and the small-signal resonance moves by -2.5 to +2.7 %
+at code 0 and -3.7 to +4.4 % at code 31 between ss and ff. A larger share needs less device
+capacitance at the drain or a smaller tank coil, and both cost efficiency.
+
+Level shifters that did not flip at ss_cold
+-------------------------------------------
+
+A thick nfet with a 1.14 V gate at -40 C gives about 6 uA per um, and the W = 2 to 3 latch
+nfets lost to the W = 0.5 latch pmos. The latch nfets are now W = 5 and the latch pmos
+W = 0.42, L = 1.
+
+Thin devices in the reference on VDDB
+-------------------------------------
+
+The beta-multiplier nmos pair was nfet_01v8, and its drains could reach 1.98 V before
+start-up. The pair is now g5v0d10v5, with the source resistor lengthened to keep IREF at
+20 uA. A split start-up bleed left a floating middle node that reached 4.6 V during the
+supply ramp, so the bleed is one long device.
+
+Model bins of the sign-off models
+---------------------------------
+
+The sign-off run uses the kit's continuous models, whose longest thick-oxide bin ends at
+about 20 um. A 40 um start-up bleed in the reference found no model there, although the
+binned library accepted it. The bleed is now 20 um long.
+
+Slow VCAS
+---------
+
+The first VCAS divider sat at 0.78 VDDB with about 0.3 V of ripple on 2 pF, and took
+2.1 ns to reach 90 %. The core needs VCAS near VDDB, so the divider was rebuilt with a
+1200 um thick switch, a 20 ohm top leg, a 2.6 kohm bottom leg and 8.3 pF of decoupling.
+The switch gate is pulled down by a thin nmos under a thick cascode. VCAS now reaches 90 %
+in 1.3 ns at tt but 2.9 ns at ss_cold, against the 1.5 ns that the start-up budget gives.
+
+Peak detector bias and loading
+------------------------------
+
+A pfet_01v8 diode in the IPK mirror left the 10 uA sink no headroom, so the mirror is a
+pfet_01v8_lvt. Its leakage at ff and 85 C was multiplied into 0.15 to 0.67 uA of
+power-down current until a thick nfet gated by IPK shorted the bias node while the sink is
+off. A 10 uA bleed on 10.5 pF settled in about 35 ns, so the bleed is a mirror of about
+55 uA. With follower bodies at VSS the gate reached 2.03 V to the body at 2 V a side, so the
+followers sit in an isolated p-well tied to VPK.
+
+Slow core enable at ss_cold
+---------------------------
+
+The and2_4 cell took 1.2 ns at tt and 7.9 ns at ss and -40 C to drive about 0.15 pF on
+core_on. A nand2_8 driving a clkinv_16 brings this to 0.33 ns and 1.73 ns.
+
+Detector flag above a good part
+-------------------------------
+
+The trim procedure flagged parts with VPK under 0.30 V. The detector reads 0.29 V at
+7 dBm at ss_cold, so a passing part would have been flagged. The flag is now 0.26 V, which
+lies some 2 dB below the output power limit at every corner.
+
+Envelope at the ends of a record
+--------------------------------
+
+The settle time failed on records that had settled, because the half cycle cut off by the
+end of the record gave a low peak. The envelope now drops the partial half cycles at
+both ends.

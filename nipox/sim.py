@@ -33,6 +33,7 @@ def environment():
 
 
 # ngspice's devices are silent in a transient, so a run from rest gets a seeded noise current
+SEED = "iseed xdut.dn xdut.dp pulse(0 50u 0 10p 10p 20p 1)"
 NOISE = "inoise xdut.dn xdut.dp dc 0 trrandom(2 10p 0 2u 0)"
 
 
@@ -82,7 +83,7 @@ def macro_deck(run, name, *, vdd, vddb, en, pd, trim, vtune, stop, step, saves, 
         "xport rfp rfn vpk tester_port",
     ]
     if seed:
-        lines.append(f".ic v(xdut.dp)={vdd + 0.5e-3:.6g} v(xdut.dn)={vdd - 0.5e-3:.6g}")
+        lines += ["* about 1 mV tank seed; an .ic imbalance would only set a dc coil current", SEED]
     else:
         lines += ["* tank noise: 2 uA rms in 50 GHz is the thermal noise of about 180 ohm", NOISE]
     # with no vectors named, every node goes to a raw file

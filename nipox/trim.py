@@ -13,8 +13,9 @@ from scipy.optimize import brentq
 TARGET_HZ = 2.440e9
 LIMIT_HZ = 6e6
 LOWEST_CODE, HIGHEST_CODE = 0, 31
-# a working part shows well over 0.3 V on the detector; a dead core leaves it near its rest level
-VPK_MIN_V = 0.30
+# the detector rests at 0.18 to 0.22 V and reads 0.29 V or more at 7 dBm at every corner, so
+# 0.26 V flags a part whose output is some 2 dB short of the limit
+VPK_MIN_V = 0.26
 
 
 class TrimError(ValueError):

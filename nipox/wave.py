@@ -100,14 +100,18 @@ def edge_time(time, values, level, rising=True, after=0.0):
 def envelope(time, values):
     """Peak magnitude of each half cycle, at the time of the peak.
 
-    The record is cut at its zero crossings. A stretch that never crosses zero gives one
-    point, so a dead or clipped signal still shows its size.
+    The record is cut at its zero crossings, and the partial half cycles at either end are
+    dropped, because their peak may lie outside the record. A stretch that never crosses zero
+    gives one point, so a dead or clipped signal still shows its size.
     """
     time, values = _check(time, values)
     sign = np.signbit(values)
     cuts = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    pieces = np.split(np.arange(len(time)), cuts)
+    if len(pieces) > 2:
+        pieces = pieces[1:-1]
     times, peaks = [], []
-    for piece in np.split(np.arange(len(time)), cuts):
+    for piece in pieces:
         top = piece[np.argmax(np.abs(values[piece]))]
         times.append(time[top])
         peaks.append(abs(values[top]))

@@ -8,6 +8,7 @@ module nipox_ctrl (
 );
 
   logic armed;
+  logic core_on_b;
 
   // power-down decode
   assign ref_on = !pd;
@@ -20,7 +21,9 @@ module nipox_ctrl (
     else if (!en) armed <= 1'b1;
   end
 
-  assign core_on = en & armed;
+  // core enable
+  assign core_on_b = !(en & armed);
+  assign core_on = !core_on_b;
 
   // code latch
   always_latch begin
