@@ -46,6 +46,17 @@ def test_settle_time_of_known_growth():
     assert slower == pytest.approx(2 * expected, abs=0.1 / F)
 
 
+def test_envelope_drops_cut_half_cycles():
+    # the record stops just after a zero crossing, so its last half cycle is a sliver
+    time, carrier = sine(stop=293 / (2 * F) + 0.05 / F, step=1e-13)
+    times, peaks = wave.envelope(time, carrier)
+    assert peaks.min() == pytest.approx(1.0, abs=1e-3)
+    assert times[0] > 0 and times[-1] < time[-1]
+    assert wave.settle_time(time, carrier, 1e-9, (50e-9, 60e-9)) == 0.0
+    flat = np.full_like(time, 0.2)
+    assert wave.envelope(time, flat)[1].tolist() == [0.2]
+
+
 def test_settle_time_fails_when_still_moving():
     time, carrier = sine(stop=60e-9, step=2e-12)
     drifting = carrier * np.exp((time - 60e-9) / 4e-9)
