@@ -33,9 +33,10 @@ xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
 xport rfp rfn vpk tester_port
 
 * ngspice's devices are silent in a transient, so the tank gets a seeded noise current:
-* 2 uA rms over 50 GHz is the thermal noise of about 180 ohm across it
-inoise xdut.dn xdut.dp dc 0 trrandom(2 10p 0 2u 0)
-.tran 10p 1440n
+* 0.9 uA rms over 10 GHz is the thermal noise of about 180 ohm across it, and a new
+* sample every 50 ps sets five times fewer breakpoints than one every 10 ps
+inoise xdut.dn xdut.dp dc 0 trrandom(2 50p 0 0.9u 0)
+.tran 100p 1440n
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ SYMBOL = 10e-9
 SYMBOLS = [0.3, 1.5, 0.3, 1.5]
 SHIFT_MIN_HZ = 1e6
 PD_LIMIT_A = 5e-6
-STEP = 10e-12
+STEP = 100e-12
 NAMES = sim.BURST_NAMES + ["en"]
 SAVES = sim.BURST_SAVES + ["v(en)"]
 

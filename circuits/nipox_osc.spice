@@ -35,12 +35,12 @@ xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1
 xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=64 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width; sized for 90 % within 1.5 ns at ss and -40 c
 
 * varactors behind coupling capacitors
-xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 ff, close to the depleted varactor so the gate sees half the drain swing
+xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 ff, gate swings about 0.5 v when depleted and 0.15 v when inverted
 xccvn DN vgn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ mirror of xccvp
-xvarp VTUNE vgp VTUNE VDDB sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ inverts only above vtune 1.2 v because of the well bias
-xvarn VTUNE vgn VTUNE VDDB sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
-xrvp vgp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ gate at vgb draws no current; keeps the gate trough above vddb - 1.95 v
-xrvn vgn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrvp
+xvarp VTUNE vgp VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ well on vddc so the gate never reaches accumulation; inversion edge near vtune 1 v
+xvarn VTUNE vgn VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
+xrvp vgp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kohm, gate held at 0 v so the swing trough starts inversion below vtune 0.9 v at ss
+xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrvp
 
 * corner-stable tank capacitance
 xcfixp DP fixp sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ 8.8 pf, seven times the mos capacitor; mim and thick oxide move in opposite directions over the corners

@@ -162,3 +162,30 @@ Envelope at the ends of a record
 The settle time failed on records that had settled, because the half cycle cut off by the
 end of the record gave a low peak. The envelope now drops the partial half cycles at
 both ends.
+
+Varactor that tuned one way only
+--------------------------------
+
+With the n-well on VDDB and the gate at VGB, the body effect kept the pfet_01v8 depleted
+until VTUNE stood about 0.85 V above its gate, so VTUNE 0.3 to 1.2 V all gave the same
+frequency and only 1.5 V moved it. A gate low enough to move the inversion edge down to
+0.9 V would have put more than 1.95 V between gate and well. With source, drain and well
+all on VTUNE and the gate at VSS, the gate peak reached flat band at VTUNE 0.3 V at ss and
+-40 C, so both FSK levels lowered the frequency. The well is now on VDDC and the gate is
+held at VSS through res_high_po. The gate then stays at least 0.6 V below the well, the
+device never accumulates, and the inversion edge lies near VTUNE 1 V. At tt and code 13
+VTUNE 0.3 V and 1.5 V move the frequency by +6.3 and -9.1 MHz, and the smallest shift over
+ss_cold and ff_hot is 2.4 MHz. At VTUNE 1.5 V and VDDC 1.14 V the source and drain junctions
+are forward-biased by up to 0.36 V and pass about 0.25 uA into VDDC at 85 C. The kit has
+no model of the vertical pnp that this junction forms with the substrate, so the current
+that it might carry is not simulated.
+
+Trim interpolation one code low
+-------------------------------
+
+The trim procedure took 1/f^2 as linear in code, which holds for a fixed inductance. The
+output branch is inductive and shunts the tank coil, so the tank inductance changes with
+frequency and the chord through codes 0 and 31 put the target one to one and a half codes
+low (``signoff sim signoff/nipox.toml trim`` at every corner). At ss_cold the single step
+then ended one code short, 7 MHz from 2.440 GHz. The procedure now interpolates log f,
+which placed the target within half a code of the measured crossing at every corner.

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, and a second set of cases was raised later from the same two documents. Each finding
 that held is listed with its failing case, its severity, the change that was made, and the
-bench or test that now covers it. Bench names refer to ``signoff/nipox.toml``.
+bench or test that now covers it. Bench names refer to ``signoff/nipox.toml``. Start-up
+and VCAS times are from ``signoff sim signoff/nipox.toml startup`` at tt and ss_cold. The
+capacitance shares, the small-signal spread and the step near 2.44 GHz are from the
+standalone oscillator decks described in ``design_notes.rst``.
 
 First review
 ------------
@@ -23,16 +26,16 @@ First review
        2 VDDC. A 170 ohm load a side then gives about 6.3 dBm at 1.14 V, under the 7 dBm
        limit.
      - high
-     - Output branch sized for 80 to 100 ohm a side, feedback ratio for a drain peak of
-       2 to 2.5 VDDC, 3.6 VDDC kept as the stress bound.
+     - Output branch of 3.6 pF and 4 nH, about 90 ohm in parallel a side. Feedback
+       capacitors of 1.2 pF, VCAS near VDDB, 3.6 VDDC kept as the stress bound.
      - ``trim`` (pout_dbm) at ss_cold and ss_hot, ``stress`` (drain_peak_v)
    * - R2
      - MIM and junction capacitance move 11 to 19 % over the corners, so a bank centred at
        mid code leaves 34 MHz of error at ff_hot.
      - high
-     - Corner-stable share of the tank capacitance, bank step of about 8.5 MHz at tt,
-       typical landing at code 12 to 14, end codes flagged only when their error exceeds
-       the limit.
+     - Fixed capacitance from a thick pfet held in accumulation behind a MIM capacitor,
+       whose corner shifts oppose. Bank step near 9 MHz at 2.44 GHz. End codes flagged only
+       when their error exceeds the limit.
      - ``trim`` (f0_ghz, f31_ghz, ferr_mhz) at every corner, ``bank`` (step_max_mhz),
        ``tests/test_trim.py`` for both end codes
    * - R3
@@ -49,8 +52,9 @@ First review
    * - R5
      - A slow VCAS lets the tank seed decay before the core can grow.
      - high
-     - VCAS and footer within 90 % in 1.5 ns, start-up budgeted as twice the bias time plus
-       growth.
+     - VCAS divider rebuilt with a wide thick switch and 8.3 pF. VCAS reaches 90 % in
+       1.8 ns at tt and 4.1 ns at ss_cold, over the 1.5 ns budget, yet the envelope settles
+       in 4.8 ns and 9.3 ns.
      - ``startup`` (t_vcas_ns, t_footer_ns, t_settle_ns) at every corner
    * - R6
      - Releasing PD with EN high starts a burst at an unsettled code, above the band.
@@ -92,31 +96,39 @@ Second review
      - With source, drain and n-well all on VTUNE the varactor is a plain MOS capacitor
        whose curve folds, so both FSK levels pull the frequency down.
      - high
-     - n-well on VDDB, only source and drain on VTUNE, gate biased through res_high_po.
-     - ``burst`` (ok needs opposite shifts of at least 1 MHz at 0.3 V and 1.5 V)
+     - Fixed. An n-well on VDDB left the device depleted below VTUNE 1.2 V, so the well is
+       on VDDC, source and drain on VTUNE, and the gate held at VSS through res_high_po.
+       The gate never reaches accumulation and the inversion edge lies near 1 V.
+     - ``burst`` and ``system`` (ok needs shifts of opposite sign, each at least 1 MHz,
+       at 0.3 V and 1.5 V)
    * - S2
      - An arming register clocked by EN adds its clock-to-output delay to the first burst
        after power-down, while the start-up bench times only the fast path.
      - medium
-     - Arming latch set while EN and PD are both low and cleared by PD, so the EN edge
-       passes only the AND gate. The start-up bench starts from that defined state.
-     - ``startup`` at every corner
+     - Already handled. The arming latch is set while EN and PD are both low and cleared
+       by PD, so the EN edge passes only the AND gate. The start-up bench holds EN and PD
+       low before the edge, so the latch starts set.
+     - ``startup`` at every corner, ``burst`` (PD pulse with EN high)
    * - S3
      - The rows that bind on the extracted core were held only in a schematic
        configuration, so a DRC or LVS error or 0.5 dB of layout loss would pass.
      - high
-     - A kind analog configuration for the drawn nipox_osc, with the trim, startup and
-       stress benches on the whole macro.
-     - not built yet, listed in ``signoff/pending``
+     - Not built yet. A kind analog configuration for the drawn nipox_osc will run DRC,
+       LVS, and the trim, startup and stress benches on the whole macro with the
+       extracted cell at every corner.
+     - listed in ``signoff/pending``
    * - S4
      - With 35 % corner-stable capacitance the corner spread of 8.9 to 14.1 % exceeds a
        trim range of about 4.5 % each way.
      - high
-     - Weighted capacitance movement to be held near 8.5 %, shown at ss and ff before the
-       core is sized for the corners.
-     - ``trim`` (f0_ghz, f31_ghz) at every corner
+     - Fixed. The stable path is 51 % of the code-0 capacitance and moves under 1 %, so
+       the weighted movement is 4.5 % at code 0 and 7.2 % at code 31, inside 8.5 %. The
+       small-signal resonance moves -2.5 to +2.7 % at code 0 between ss and ff.
+     - own rows ``trim_reach_code0`` and ``trim_reach_code31`` at every corner, and
+       ``frequency_error``
    * - S5
      - A 4 um MIM plate in a 1 to 1.5 pF tank gives a step of 17 to 25 MHz.
      - high
-     - Plate sized from the step, including the switch's off capacitance.
-     - ``bank`` (step_max_mhz)
+     - Fixed. Each unit is two 3.6 um plates in series with a thick switch, sized from the
+       step with the switch's off capacitance. The step is 8.8 to 9.0 MHz near 2.44 GHz.
+     - ``bank`` (monotonic, step_max_mhz), ``frequency_error``

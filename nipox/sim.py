@@ -34,7 +34,7 @@ def environment():
 
 # ngspice's devices are silent in a transient, so a run from rest gets a seeded noise current
 SEED = "iseed xdut.dn xdut.dp pulse(0 50u 0 10p 10p 20p 1)"
-NOISE = "inoise xdut.dn xdut.dp dc 0 trrandom(2 10p 0 2u 0)"
+NOISE = "inoise xdut.dn xdut.dp dc 0 trrandom(2 50p 0 0.9u 0)"
 
 
 def code_bits(code):
@@ -85,7 +85,7 @@ def macro_deck(run, name, *, vdd, vddb, en, pd, trim, vtune, stop, step, saves, 
     if seed:
         lines += ["* about 1 mV tank seed; an .ic imbalance would only set a dc coil current", SEED]
     else:
-        lines += ["* tank noise: 2 uA rms in 50 GHz is the thermal noise of about 180 ohm", NOISE]
+        lines += ["* tank noise: 0.9 uA rms in 10 GHz is the thermal noise of about 180 ohm", NOISE]
     # with no vectors named, every node goes to a raw file
     lines.append(f".tran {step:.4g} {stop:.4g}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run"]

@@ -49,11 +49,16 @@ def _checked(code, reading):
 
 
 def interpolate(frequency_low_code, frequency_high_code, target=TARGET_HZ):
-    """The real code at which the target falls, taking 1/f^2 as linear in code."""
-    inverse = [1 / frequency_low_code ** 2, 1 / frequency_high_code ** 2]
-    if inverse[1] == inverse[0]:
+    """The real code at which the target falls, taking log f as linear in code.
+
+    The output branch is inductive and shunts the tank coil, so the tank inductance falls
+    as the frequency falls and 1/f^2 is not linear in the bank capacitance. On the whole
+    macro, log f follows the code to within half a code at every corner, while 1/f^2 puts
+    the target one to one and a half codes low.
+    """
+    if frequency_low_code == frequency_high_code:
         raise TrimError("both end codes give the same frequency")
-    share = (1 / target ** 2 - inverse[0]) / (inverse[1] - inverse[0])
+    share = math.log(target / frequency_low_code) / math.log(frequency_high_code / frequency_low_code)
     return LOWEST_CODE + share * (HIGHEST_CODE - LOWEST_CODE)
 
 
@@ -98,12 +103,12 @@ def trim(measure, target=TARGET_HZ, limit=LIMIT_HZ, vpk_min=VPK_MIN_V):
 def _next_code(measured, code, guess, target):
     """The neighbour of code that the curve through the three measured codes points to.
 
-    The bank's 1/f^2 is close to linear in code but bends a little at the ends, so a
-    monotonic cubic through the measured points places the target better than the chord.
+    log f is close to linear in code but bends a little, so a monotonic cubic through the
+    measured points places the target better than the chord.
     """
     codes = sorted(measured)
-    curve = PchipInterpolator(codes, [1 / measured[one][0] ** 2 for one in codes])
-    goal = 1 / target ** 2
+    curve = PchipInterpolator(codes, [math.log(measured[one][0]) for one in codes])
+    goal = math.log(target)
     if (curve(codes[0]) - goal) * (curve(codes[-1]) - goal) > 0:
         return guess
     place = brentq(lambda x: float(curve(x)) - goal, codes[0], codes[-1])

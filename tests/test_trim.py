@@ -17,8 +17,8 @@ def best_code(table, target=trim.TARGET_HZ):
 
 
 def linear(low, high):
-    first, last = 1 / low ** 2, 1 / high ** 2
-    return {code: (1 / math.sqrt(first + (last - first) * code / 31), 0.6) for code in range(32)}
+    first, last = math.log(low), math.log(high)
+    return {code: (math.exp(first + (last - first) * code / 31), 0.6) for code in range(32)}
 
 
 def test_interpolation_known_answer():
@@ -30,17 +30,17 @@ def test_interpolation_known_answer():
 def test_straight_bank_lands_on_nearest_code():
     table = read("table_ascending.csv")
     result = trim.from_table(table)
-    assert result.code == best_code(table) == 14
+    assert result.code == best_code(table) == 15
     assert result.passed
     assert abs(result.error_hz) < 4e6
-    assert [row[0] for row in result.measured] == [0, 14, 31]
+    assert [row[0] for row in result.measured] == [0, 15, 31]
 
 
 def test_bent_bank_takes_one_step():
     table = read("table_bent.csv")
     assert round(trim.interpolate(table[0][0], table[31][0])) != best_code(table)
     result = trim.from_table(table)
-    assert result.code == best_code(table) == 15
+    assert result.code == best_code(table) == 16
     assert len(result.measured) == 4
 
 
@@ -98,5 +98,5 @@ def test_tester_reading_must_be_numbers():
 
 def test_command_line(tmp_path, capsys):
     assert trim.main([str(CASES / "table_descending.csv")]) == 0
-    assert "code = 14" in capsys.readouterr().out
+    assert "code = 15" in capsys.readouterr().out
     assert trim.main([str(CASES / "table_garbled.csv")]) == 2
