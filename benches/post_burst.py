@@ -10,6 +10,7 @@ from nipox import wave
 STEP_MIN_HZ = 5e6
 SHIFT_MIN_HZ = 1e6
 AMPLITUDE_MIN_V = 0.3
+STOP_MAX_S = 10e-9
 
 
 def main():
@@ -33,12 +34,18 @@ def main():
     third = wave.amplitude(*window(104, 112))
     checks["code 0 again"] = third > AMPLITUDE_MIN_V and abs(wave.frequency(*window(104, 112)) - middle) < 2e6
 
+    # each stop is timed only up to the next enable edge, so the next burst is not taken for a tail
+    def stop(edge, reference, until):
+        quiet = time < until * 1e-9
+        return wave.stop_time(time[quiet], vout[quiet], edge, reference)
+
     stops = []
-    for falling, reference in ((41, first), (76, wave.amplitude(*window(65, 76)))):
+    for falling, following, reference in ((41, 51, first), (76, 86, wave.amplitude(*window(65, 76)))):
         edge = wave.edge_time(time, table["en"], vdd / 2, rising=False, after=(falling - 1) * 1e-9)
-        stops.append(wave.stop_time(time, vout, edge, reference))
+        stops.append(stop(edge, reference, following))
     pulse = wave.edge_time(time, table["pd"], vdd / 2, after=110e-9)
-    stops.append(wave.stop_time(time, vout, pulse, third))
+    stops.append(stop(pulse, third, 1400))
+    checks["stops within 10 ns"] = max(stops) < STOP_MAX_S
     checks["no burst without a fresh edge"] = wave.amplitude(*window(150, 1300)) < 0.05 * third
     # same place in the burst as the third window, so both see the same settling
     fourth = wave.amplitude(*window(1418, 1426))
