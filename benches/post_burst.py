@@ -28,11 +28,14 @@ def main():
     checks["varactor shifts both ways"] = (min(abs(low - middle), abs(high - middle)) >= SHIFT_MIN_HZ
                                            and (low - middle) * (high - middle) < 0)
 
-    top = wave.frequency(*window(65, 76))
-    checks["code 31 oscillates"] = wave.amplitude(*window(65, 76)) > AMPLITUDE_MIN_V
+    top = wave.frequency(*window(75, 86))
+    checks["code 31 oscillates"] = wave.amplitude(*window(75, 86)) > AMPLITUDE_MIN_V
     checks["trim lowers f"] = middle - top >= 31 * STEP_MIN_HZ
-    third = wave.amplitude(*window(104, 112))
-    checks["code 0 again"] = third > AMPLITUDE_MIN_V and abs(wave.frequency(*window(104, 112)) - middle) < 2e6
+    third = wave.amplitude(*window(124, 132))
+    # the frequency drifts while the switch gates settle, so code 0 is compared at the same
+    # time after its enable edge as in the first burst
+    again = wave.frequency(*window(117, 125))
+    checks["code 0 again"] = third > AMPLITUDE_MIN_V and abs(again - middle) < 2e6
 
     # each stop is timed only up to the next enable edge, so the next burst is not taken for a tail
     def stop(edge, reference, until):
@@ -40,13 +43,13 @@ def main():
         return wave.stop_time(time[quiet], vout[quiet], edge, reference)
 
     stops = []
-    for falling, following, reference in ((41, 51, first), (76, 86, wave.amplitude(*window(65, 76)))):
+    for falling, following, reference in ((41, 61, first), (86, 106, wave.amplitude(*window(75, 86)))):
         edge = wave.edge_time(time, table["en"], vdd / 2, rising=False, after=(falling - 1) * 1e-9)
         stops.append(stop(edge, reference, following))
-    pulse = wave.edge_time(time, table["pd"], vdd / 2, after=110e-9)
+    pulse = wave.edge_time(time, table["pd"], vdd / 2, after=130e-9)
     stops.append(stop(pulse, third, 1400))
     checks["stops within 10 ns"] = max(stops) < STOP_MAX_S
-    checks["no burst without a fresh edge"] = wave.amplitude(*window(150, 1300)) < 0.05 * third
+    checks["no burst without a fresh edge"] = wave.amplitude(*window(170, 1300)) < 0.05 * third
     # same place in the burst as the third window, so both see the same settling
     fourth = wave.amplitude(*window(1418, 1426))
     checks["fresh edge starts"] = fourth > AMPLITUDE_MIN_V and abs(20 * math.log10(fourth / third)) < 1
@@ -55,6 +58,7 @@ def main():
         print(f"check {name}: {'pass' if passed else 'FAIL'}")
     print(f"f_code0_ghz = {middle / 1e9:.5f}")
     print(f"f_code31_ghz = {top / 1e9:.5f}")
+    print(f"code0_again_mhz = {(again - middle) / 1e6:.3f}")
     print(f"shift_low_mhz = {(low - middle) / 1e6:.3f}")
     print(f"shift_high_mhz = {(high - middle) / 1e6:.3f}")
     print(f"t_stop_ns = {max(stops) * 1e9:.3f}")
