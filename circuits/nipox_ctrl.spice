@@ -6,11 +6,11 @@
 xref_on PD VSS VSS VDDC VDDC REF_ON sky130_fd_sc_hd__inv_2 $ x2 drives a level shifter and the latch reset
 
 * arming latch
-* D is tied to VDDC directly, so the latch can only be set by en going low after pd is released.
+* d is tied to vddc, so the latch sets only while en is low after pd is released
 xarmed VDDC EN REF_ON VSS VSS VDDC VDDC armed sky130_fd_sc_hd__dlrtn_1 $ x1 drives one nand2 input
 
 * core enable
-* The and is split into a nand and a wide inverter, because and2_4 needed 7.7 ns to drive the 0.15 pF on core_on at ss and -40 C.
+* nand and wide inverter in place of and2_4, which took 7.7 ns into the 0.15 pf on core_on at ss and -40 c
 xcore_on_b EN armed VSS VSS VDDC VDDC core_on_b sky130_fd_sc_hd__nand2_8 $ x8 drives the clkinv_16 input
 xcore_on core_on_b VSS VSS VDDC VDDC CORE_ON sky130_fd_sc_hd__clkinv_16 $ x16 drives the footer taper, a shifter and five latch gates
 
