@@ -189,3 +189,20 @@ frequency and the chord through codes 0 and 31 put the target one to one and a h
 low (``signoff sim signoff/nipox.toml trim`` at every corner). At ss_cold the single step
 then ended one code short, 7 MHz from 2.440 GHz. The procedure now interpolates log f,
 which placed the target within half a code of the measured crossing at every corner.
+
+Burst frequency that depends on the previous burst
+--------------------------------------------------
+
+This failure is still open. In the burst bench a code-0 burst that follows a code-31 burst
+runs 5.55 MHz above the first code-0 burst at tt, measured at the same time after each
+enable edge (5.15 MHz at ss_hot, 6.65 MHz at ff_hot, 1.97 MHz at ss_cold). The bench allows
+2 MHz. A copy of the burst bench that also recorded internal nodes showed VGB 9 mV lower
+in the later burst (0.824 V against 0.833 V). The gate charge of the switches is rectified
+through the gate bias resistors into VGB, so VGB sags during a burst by an amount that
+depends on how long the core has run. At about -0.45 MHz/mV this accounts for most of the
+shift. The fixed-capacitance gate node, which recovers with a 200 ns time constant, was
+ruled out: cutting its bias resistor from 20 kohm to 2 kohm changed the shift by only
+0.1 MHz. Feeding the VGB replica with 200 uA instead of 50 uA, at four times its width,
+reduced the shift to 4.2 MHz at tt and 4.1 MHz at ff_hot, which is not enough, so that
+change was not kept. The next steps are a lower source impedance for VGB (a buffered
+replica) or larger gate bias resistors with a separate start-up path for the footer kick.

@@ -37,21 +37,28 @@ bench at every corner again and prints the same rows.
 | Trim code | 17 | 18 | 12 | 15 | | trim |
 | Code 0 / code 31 (GHz) | 2.612 / 2.301 | 2.661 / 2.282 | 2.601 / 2.211 | 2.573 / 2.309 | bracket 2.440 | trim |
 | Enabled DC power (mW) | 41.3 | | | | at most 60 at tt | trim |
-| Start-up, enable to 1 dB (ns) | STARTUP_TT | STARTUP_SSC | 8.34 | 3.86 | at most 25 | startup |
-| Thin-oxide stress at 1.26 V (V) | | | | STRESS_THIN | at most 1.95 | stress |
-| Thick-oxide stress at 1.26 V (V) | | | | STRESS_THICK | at most 5.5 | stress |
+| Start-up, enable to 1 dB (ns) | 4.86 | 9.31 | 8.34 | 3.86 | at most 25 | startup |
+| Thin-oxide stress at 1.26 V (V) | | | | 1.761 | at most 1.95 | stress |
+| Thick-oxide stress at 1.26 V (V) | | | | 3.056 | at most 5.5 | stress |
 | Power-down current (uA) | | | | 2.56 | at most 5 at ff_hot | powerdown |
 | Reference start-up | started | started | | | starts | refstart |
-| Burst function | BURST_TT | BURST_SSC | BURST_SSH | BURST_FFH | ok | burst |
-| Whole-macro system record | SYSTEM_TT | | | | ok at tt | system |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | PNOISE_TT | | | | stretch, at most -112 | pnoise |
+| Burst function (ok) | 0 | 1 | 0 | 0 | 1 | burst |
+| Code 0 again, against the first burst (MHz) | +5.55 | +1.97 | +5.15 | +6.65 | within 2 | burst |
+| Whole-macro system record | ok | | | | ok at tt | system |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -120.5 | | | | stretch, at most -112 | pnoise |
 
 At ss_hot the core misses the output power and efficiency rows, because the cascode has only
 1.62 V of gate drive when hot. Both rows are on the pending list with these figures. The phase
 noise is a Leeson estimate from `.noise` of the core linearised at its operating point and the
 loaded Q of the tank with the core off, at code 0, because the kit gives an on-state thick
 bank switch negative thermal noise. At tt and VTUNE 0.3 V and 1.5 V the burst bench moves the
-frequency by BURST_SHIFTS from mid-range.
+frequency by +5.7 and -11.3 MHz from mid-range.
+
+The burst bench still fails at tt, ss_hot and ff_hot. Every other check of the bench passes
+there, but a code-0 burst that follows a code-31 burst runs 5 to 7 MHz above the first code-0
+burst at the same time after its enable edge, against the 2 MHz that the bench allows. The
+gate bias VGB sags by up to 9 mV during a burst and has not recovered when the next burst
+starts. The row is on the pending list, and the design notes record the two changes tried.
 
 ## Pins
 
