@@ -47,11 +47,10 @@ def main():
         raise wave.MeasureError("the half-power band runs off the sweep")
 
     point = int(np.argmin(np.abs(frequency - NOISE_POINT * f0)))
-    _, z_on = impedance(folder, "zon.txt")
-    noise_frequency, s_off = noise(folder, "noff.txt")
-    _, s_on = noise(folder, "non.txt")
-    if len(noise_frequency) != len(frequency):
+    sweeps = [impedance(folder, "zon.txt"), noise(folder, "noff.txt"), noise(folder, "non.txt")]
+    if any(len(axis) != len(frequency) or not np.allclose(axis, frequency) for axis, _ in sweeps):
         raise wave.MeasureError("the noise and impedance sweeps differ")
+    z_on, s_off, s_on = (values for _, values in sweeps)
     current_off = s_off[point] / abs(z_off[point])
     current_on = s_on[point] / abs(z_on[point])
     factor = (current_on / current_off) ** 2

@@ -204,5 +204,10 @@ shift. The fixed-capacitance gate node, which recovers with a 200 ns time consta
 ruled out: cutting its bias resistor from 20 kohm to 2 kohm changed the shift by only
 0.1 MHz. Feeding the VGB replica with 200 uA instead of 50 uA, at four times its width,
 reduced the shift to 4.2 MHz at tt and 4.1 MHz at ff_hot, which is not enough, so that
-change was not kept. The next steps are a lower source impedance for VGB (a buffered
+change was not kept. The same sag shows within one burst. In the code-17 record of the trim bench
+at tt (``make test``, which runs ``signoff run signoff/nipox.toml``) the frequency falls from
+2.4417 GHz over 10 to 20 ns to 2.4363 GHz over 50 to 60 ns, and still moves by about
+0.5 MHz in each 10 ns at the end of the record. The trim therefore measures a frequency
+that a long burst has not yet settled to. Extrapolating the decay suggests about 1 MHz
+more, which no bench has simulated. The next steps are a lower source impedance for VGB (a buffered
 replica) or larger gate bias resistors with a separate start-up path for the footer kick.
