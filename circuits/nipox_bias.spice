@@ -98,9 +98,10 @@ xmirefoff IREF ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 
 * gate bias replica
 xmpd pgate pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ two units take the 25 uA feed
-xmpv VGB pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ four units give 50 uA to the replica
+xmpv VGB pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 32 units give 400 uA, so vgb is about 250 ohm
 xmpgoff pgate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ turns the feed off in power-down
-xmreplica VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ w sets vgb at 50 ua, 0.84 v at tt for the core
-xmvgboff VGB ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pulls vgb to vss in power-down
+xmreplica VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 50 ua a unit sets vgb at 0.84 v at tt for the core
+xmvgboff VGB ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ empties the 16 pF on vgb within 20 ns of power-down
 xcvgb VGB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3 pF against gate kickback
+xcvgbmos VSS VGB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ about 13 pF of gate oxide, takes the charge that the switch gates draw as the swing grows
 .ends nipox_bias

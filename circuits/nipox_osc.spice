@@ -24,8 +24,8 @@ xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=100 ad=1.45 as=1.4
 * cross feedback and gate bias
 xcfp DP gn sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pf against the m1 gate, gate swing about 2/3 of the drain
 xcfn DN gp sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ mirror of xcfp
-xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ about 3 kohm, far above the gate reactance; settles the kick from the footer edge within a few ns
-xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=3  $ mirror of xrgp
+xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ about 1.4 kohm, 40 times the gate reactance, so the gate mean settles within 25 ns
+xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ mirror of xrgp
 
 * footer and its taper
 xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2 mm, under 1 ohm, costs about 0.7 mw
@@ -47,8 +47,8 @@ xcfixp DP fixp sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ 8.8 pf, seven times the m
 xcfixn DN fixn sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ mirror of xcfixp
 xfixp VSS fixp VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ thick oxide in accumulation, 1.25 pf, moves about 3 % over the corners
 xfixn VSS fixn VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
-xrfixp fixp VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ gate held at vddb, at least 0.6 v of accumulation left at the swing trough
-xrfixn fixn VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrfixp
+xrfixp fixp VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=4  $ about 3.6 kohm, so the gate recovers from the shift that the swing pumps in tens of ns
+xrfixn fixn VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=4  $ mirror of xrfixp
 
 * output capacitors
 xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pf, with the 4 nh output coil each drain sees about 90 ohm

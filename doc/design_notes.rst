@@ -193,21 +193,53 @@ which placed the target within half a code of the measured crossing at every cor
 Burst frequency that depends on the previous burst
 --------------------------------------------------
 
-This failure is still open. In the burst bench a code-0 burst that follows a code-31 burst
-runs 5.55 MHz above the first code-0 burst at tt, measured at the same time after each
-enable edge (5.15 MHz at ss_hot, 6.65 MHz at ff_hot, 1.97 MHz at ss_cold). The bench allows
-2 MHz. A copy of the burst bench that also recorded internal nodes showed VGB 9 mV lower
-in the later burst (0.824 V against 0.833 V). The gate charge of the switches is rectified
-through the gate bias resistors into VGB, so VGB sags during a burst by an amount that
-depends on how long the core has run. At about -0.45 MHz/mV this accounts for most of the
-shift. The fixed-capacitance gate node, which recovers with a 200 ns time constant, was
-ruled out: cutting its bias resistor from 20 kohm to 2 kohm changed the shift by only
-0.1 MHz. Feeding the VGB replica with 200 uA instead of 50 uA, at four times its width,
-reduced the shift to 4.2 MHz at tt and 4.1 MHz at ff_hot, which is not enough, so that
-change was not kept. The same sag shows within one burst. In the code-17 record of the trim bench
-at tt (``make test``, which runs ``signoff run signoff/nipox.toml``) the frequency falls from
-2.4417 GHz over 10 to 20 ns to 2.4363 GHz over 50 to 60 ns, and still moves by about
-0.5 MHz in each 10 ns at the end of the record. The trim therefore measures a frequency
-that a long burst has not yet settled to. Extrapolating the decay suggests about 1 MHz
-more, which no bench has simulated. The next steps are a lower source impedance for VGB (a buffered
-replica) or larger gate bias resistors with a separate start-up path for the footer kick.
+In the burst bench a code-0 burst that followed a code-31 burst ran 5.55 MHz above the
+first code-0 burst at tt, measured at the same time after each enable edge (5.15 MHz at
+ss_hot, 6.65 MHz at ff_hot, 1.97 MHz at ss_cold), against the 2 MHz that the bench allows.
+Within one burst the frequency drifted the same way. In the code-17 record of the trim
+bench at tt it fell from 2.4417 GHz over 10 to 20 ns to 2.4363 GHz over 50 to 60 ns.
+
+The cause was three slow bias nodes that the RF swing pumps. A 400 ns whole-macro record
+at tt and code 17 (a standalone deck with a 4 ps step, not kept) gave these figures. The
+switch gates take charge as the swing grows, because their capacitance is nonlinear.
+Through 3 kohm gate resistors their mean stood 6.2 mV below VGB at 10 ns and 1.9 mV below
+at 25 ns. The replica that sets VGB ran at 50 uA, about 2 kohm, and dipped by 7 mV at
+10 ns. It was back within 0.1 mV only after about 70 ns. The fixed-capacitance gate fell
+by about 40 mV at the start and recovered through 20 kohm with a 200 ns time constant.
+With VGB held by an ideal source in the same deck, the drift after 30 ns fell from 2.3 MHz
+to 0.4 MHz, and what was left followed the fixed-capacitance gate at about 0.03 MHz/mV.
+
+The two changes tried earlier each treated one node. A smaller fixed-capacitance bias
+resistor alone changed the shift by 0.1 MHz, and a 200 uA replica alone brought it to
+4.2 MHz, so neither was kept then. Together with faster gates they close the failure:
+
+- gate bias resistors of about 1.4 kohm, whose loss is under 0.2 mW a side;
+- a replica of eight units at 400 uA, about 250 ohm, with 13 pF of thin gate oxide added
+  on VGB, for 0.6 mW more standby power from VDDB;
+- a fixed-capacitance bias resistor of about 3.6 kohm.
+
+In the same 400 ns record the frequency then lies 0.55 MHz above its final value over 25
+to 30 ns, 0.26 MHz over 35 to 40 ns and 0.13 MHz over 55 to 60 ns, against 2.99, 1.81 and
+0.72 MHz before. The output swing fell by 0.05 dB. The burst bench
+(``signoff sim signoff/nipox.toml burst --corner C``, with the power-down change below)
+now gives code-0 shifts of +1.33 MHz at tt, -0.23 MHz at ss_cold, +1.72 MHz at ss_hot,
++1.39 MHz at ff_hot and +0.80 MHz at ff_hot_lv, and ok = 1 at every corner. A
+fixed-capacitance resistor of 1.4 kohm left 0.48 MHz over 25 to 30 ns, but before the
+power-down change it raised the ff_hot shift from 1.71 to 1.94 MHz, so 3.6 kohm was kept.
+
+What remains is the fixed-capacitance gate. Its time constant is still about 36 ns, so
+the frequency moves by a few tenths of a MHz after 25 ns, more than the 0.25 MHz that the
+frequency plan allows for drift after the start-up window.
+
+Power-down current after a stiffer VGB
+--------------------------------------
+
+With 16 pF on VGB the system bench failed its own power-down check at tt (7.81 uA from 100
+to 200 ns after PD rose, against 5 uA). The current came from VDDC and followed VGB down.
+As the VGB pull-down of 1 um empties the node, the switch gates fall with it, and the feedback
+capacitors draw their charge from VDDC through the tank coil. With 3 pF this had ended within
+about 100 ns, with 16 pF it took three times as long. The pull-down is now 10 um wide, and
+VGB is down within 20 ns. A standalone deck at tt and code 15 (a burst, then PD, 300 ns, not
+kept) gave 2.5 uA at 100 ns after PD, against 12.8 uA before the change. The system bench
+(``signoff sim signoff/nipox.toml system --corner tt``) now reads 0.92 uA, and the powerdown
+bench at ff_hot still reads 2.56 uA.

@@ -25,40 +25,43 @@ bias. Enable switches only the footer and the cascode gate, so a burst starts fr
 ## Results
 
 All figures are from the transistor schematic with estimated wire loads; nipox_osc is not
-drawn or extracted yet. Each comes from `signoff sim signoff/nipox.toml BENCH --corner CORNER`
-with the bench and corner given, run on the sources in this repository. `make test` runs every
-bench at every corner again and prints the same rows.
+drawn or extracted yet. They come from `signoff run signoff/nipox.toml` on the sources in this
+repository, which `make test` runs, and each can be made alone with
+`signoff sim signoff/nipox.toml BENCH --corner CORNER`. Stress is the worst over codes 0 and 31
+and VDDB 1.62 and 1.98 V at VDDC 1.26 V, and the column names where it occurs.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|---|
-| Output power after trim (dBm) | 9.75 | 8.33 | 6.98 | 10.31 | at least 7 | trim |
-| Drain efficiency after trim (%) | 25.9 | 23.7 | 18.6 | 25.1 | at least 22 (stretch 35) | trim |
-| Frequency error after trim (MHz) | 3.46 | 5.02 | 5.62 | 0.76 | at most 6 | trim |
-| Trim code | 17 | 18 | 12 | 15 | | trim |
-| Code 0 / code 31 (GHz) | 2.612 / 2.301 | 2.661 / 2.282 | 2.601 / 2.211 | 2.573 / 2.309 | bracket 2.440 | trim |
-| Enabled DC power (mW) | 41.3 | | | | at most 60 at tt | trim |
-| Start-up, enable to 1 dB (ns) | 4.86 | 9.31 | 8.34 | 3.86 | at most 25 | startup |
-| Thin-oxide stress at 1.26 V (V) | | | | 1.761 | at most 1.95 | stress |
-| Thick-oxide stress at 1.26 V (V) | | | | 3.056 | at most 5.5 | stress |
-| Power-down current (uA) | | | | 2.56 | at most 5 at ff_hot | powerdown |
-| Reference start-up | started | started | | | starts | refstart |
-| Burst function (ok) | 0 | 1 | 0 | 0 | 1 | burst |
-| Code 0 again, against the first burst (MHz) | +5.55 | +1.97 | +5.15 | +6.65 | within 2 | burst |
-| Whole-macro system record | ok | | | | ok at tt | system |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | -120.5 | | | | stretch, at most -112 | pnoise |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Output power after trim (dBm) | 9.71 | 8.29 | 6.94 | 10.27 | 8.09 | at least 7 | trim |
+| Drain efficiency after trim (%) | 25.5 | 23.3 | 18.3 | 24.8 | 20.9 | at least 22 (stretch 35) | trim |
+| Frequency error after trim (MHz) | 2.23 | 4.65 | 5.95 | 3.28 | 4.11 | at most 6 | trim |
+| Trim code | 17 | 18 | 12 | 15 | 22 | | trim |
+| Code 0 / code 31 (GHz) | 2.613 / 2.303 | 2.662 / 2.283 | 2.601 / 2.212 | 2.575 / 2.312 | 2.653 / 2.364 | bracket 2.440 | trim |
+| Enabled DC power (mW) | 42.1 | | | | | at most 60 at tt | trim |
+| Start-up, enable to 1 dB, worse code (ns) | 4.86 | 9.50 | 8.35 | 3.85 | 5.91 | at most 25 | startup |
+| Thin-oxide stress (V), code 0, VDDB 1.98 V | 1.739 | 1.860 | 1.710 | 1.761 | 1.761 | at most 1.95 | stress |
+| Thick-oxide stress (V), code 0, VDDB 1.98 V | 3.170 | 3.245 | 3.069 | 3.068 | 3.068 | at most 5.5 | stress |
+| Power-down current (uA) | | | | 2.56 | | at most 5 at ff_hot | powerdown |
+| Reference start-up, IREF (uA) | 19.3 | 11.3 | 18.9 | 30.4 | 27.2 | starts | refstart |
+| Burst function (ok) | 1 | 1 | 1 | 1 | 1 | 1 | burst |
+| Code 0 again, against the first burst (MHz) | +1.33 | -0.23 | +1.72 | +1.39 | +0.80 | within 2 | burst |
+| Whole-macro system record | ok, code 15, 2.11 MHz | | | | | ok at tt | system |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -120.4 | -121.7 | -127.1 | -119.5 | -118.5 | stretch, at most -112 | pnoise |
 
-At ss_hot the core misses the output power and efficiency rows, because the cascode has only
-1.62 V of gate drive when hot. Both rows are on the pending list with these figures. The phase
-noise is a Leeson estimate from `.noise` of the core linearised at its operating point and the
-loaded Q of the tank with the core off, at code 0, because the kit gives an on-state thick
-bank switch negative thermal noise. At tt and VTUNE 0.3 V and 1.5 V the burst bench moves the
-frequency by +5.7 and -11.3 MHz from mid-range.
+At ss_hot the core misses the output power and efficiency rows, and at ff_hot_lv the
+efficiency row, because the cascode gate follows VDDB down to 1.62 V at both corners. These
+rows are on the pending list with these figures. The frequency error at ss_hot is within
+0.05 MHz of its limit. The phase noise is a Leeson estimate from `.noise` of the core
+linearised at its operating point and the loaded Q of the tank with the core off, at code 0,
+because the kit gives an on-state thick bank switch negative thermal noise. At tt the burst
+bench moves the frequency by +6.90 MHz at VTUNE 0.3 V and -9.47 MHz at VTUNE 1.5 V from
+mid-range.
 
-The burst bench still fails at tt, ss_hot and ff_hot. Every other check of the bench passes
-there, but a code-0 burst that follows a code-31 burst runs 5 to 7 MHz above the first code-0
-burst at the same time after its enable edge, against the 2 MHz that the bench allows. The
-gate bias VGB sags by up to 9 mV during a burst and has not recovered when the next burst
-starts. The row is on the pending list, and the design notes record the two changes tried.
+The frequency still settles after the start-up window. In a 400 ns record at tt and code 17
+(a standalone deck described in the design notes) it lies 0.55 MHz above its final value over
+25 to 30 ns and 0.13 MHz over 55 to 60 ns, because the gate of the fixed tank capacitance
+recovers with a time constant of about 36 ns. The design notes give the figures and the changes
+that brought the drift at 25 ns down from 3 MHz.
 
 ## Pins
 
