@@ -204,10 +204,11 @@ at tt and code 17 (a standalone deck with a 4 ps step, not kept) gave these figu
 switch gates take charge as the swing grows, because their capacitance is nonlinear.
 Through 3 kohm gate resistors their mean stood 6.2 mV below VGB at 10 ns and 1.9 mV below
 at 25 ns. The replica that sets VGB ran at 50 uA, about 2 kohm, and dipped by 7 mV at
-10 ns. It was back within 0.1 mV only after about 70 ns. The fixed-capacitance gate fell
+10 ns. It was back within 0.1 mV only after about 90 ns. The fixed-capacitance gate fell
 by about 40 mV at the start and recovered through 20 kohm with a 200 ns time constant.
-With VGB held by an ideal source in the same deck, the drift after 30 ns fell from 2.3 MHz
-to 0.4 MHz, and what was left followed the fixed-capacitance gate at about 0.03 MHz/mV.
+With VGB held by an ideal source in the same deck, the frequency over 30 to 35 ns lay
+0.53 MHz above its final value instead of 2.32 MHz, and what was left followed the
+fixed-capacitance gate at about 0.03 MHz/mV.
 
 The two changes tried earlier each treated one node. A smaller fixed-capacitance bias
 resistor alone changed the shift by 0.1 MHz, and a 200 uA replica alone brought it to
