@@ -1,8 +1,10 @@
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/nipox.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup rtl cases demo test pytest signoff pending clean
+.PHONY: all setup rtl cases demo test pytest signoff pending settle pushing crossings mismatch clean
 
 all: rtl
 
@@ -37,6 +39,27 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# long records and extra corners, outside CI; their figures go in doc/design_notes.rst
+LOCKED := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
+CROSSINGS := ss_cold_caplow,ss_hot_caplow,ff_hot_caphigh,tt_lv,tt_hv,ss_cold_hv,ss_hot_hv,ff_cold_hv,ff_cold_lv
+
+settle: setup
+	mkdir -p build
+	signoff sim $(CONFIG) settle --corner $(LOCKED) -j 5 --out build/settle | tee build/settle.txt
+
+pushing: setup
+	mkdir -p build
+	signoff sim $(CONFIG) pushing --corner tt,ff_hot_lv -j 2 --out build/pushing | tee build/pushing.txt
+
+crossings: setup
+	mkdir -p build
+	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) -j 5 --out build/crossings/trim | tee build/crossings_trim.txt
+	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --at code=0,31 -j 5 --out build/crossings/startup | tee build/crossings_startup.txt
+
+mismatch: setup
+	mkdir -p build
+	signoff sim benches/crossings.toml trim --corner tt,ss_hot --samples 5 -j 5 --out build/mismatch | tee build/mismatch.txt
 
 clean:
 	rm -rf build

@@ -2,29 +2,16 @@ nipox tank resonance at every trim code
 .include ../circuits/nipox.spice
 .include fixture.spice
 .param vdd=1.2 vddb=1.8 code=0
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
 
 vvddc vddc 0 {vdd}
 vvddb vddb 0 {vddb}
 
 * core held off, code set through the pins
 ven en_s 0 0
-ren en_s en 50
 vpd pd_s 0 0
-rpd pd_s pd 50
-vtrim0 trim0_s 0 {vdd*b0}
-rtrim0 trim0_s trim0 50
-vtrim1 trim1_s 0 {vdd*b1}
-rtrim1 trim1_s trim1 50
-vtrim2 trim2_s 0 {vdd*b2}
-rtrim2 trim2_s trim2 50
-vtrim3 trim3_s 0 {vdd*b3}
-rtrim3 trim3_s trim3 50
-vtrim4 trim4_s 0 {vdd*b4}
-rtrim4 trim4_s trim4 50
+xcode trim0_s trim1_s trim2_s trim3_s trim4_s tester_code code={code} vdd={vdd}
 vtune vtune_s 0 0.9
-rtune vtune_s vtune 1k
+xpins en_s pd_s trim0_s trim1_s trim2_s trim3_s trim4_s vtune_s en pd trim0 trim1 trim2 trim3 trim4 vtune tester_pins
 
 xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
 xport rfp rfn vpk tester_port

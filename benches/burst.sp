@@ -9,25 +9,18 @@ vvddb vddb 0 {vddb}
 * bursts at 1, 61, 106 and 1400 ns; pd pulse at 132 ns with en still high
 ven en_s 0 pwl(0 0 1n 0 1.1n {vdd} 41n {vdd} 41.1n 0 61n 0 61.1n {vdd} 86n {vdd} 86.1n 0
 + 106n 0 106.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1430n {vdd} 1430.1n 0)
-ren en_s en 50
 vpd pd_s 0 pwl(0 0 132n 0 132.1n {vdd} 137n {vdd} 137.1n 0)
-rpd pd_s pd 50
 
 * code 0, then 31 from 43 ns, then 0 from 88 ns, each 18 ns ahead of the enable edge
 vtrim0 trim0_s 0 pwl(0 0 43n 0 43.1n {vdd} 88n {vdd} 88.1n 0)
-rtrim0 trim0_s trim0 50
 vtrim1 trim1_s 0 pwl(0 0 43n 0 43.1n {vdd} 88n {vdd} 88.1n 0)
-rtrim1 trim1_s trim1 50
 vtrim2 trim2_s 0 pwl(0 0 43n 0 43.1n {vdd} 88n {vdd} 88.1n 0)
-rtrim2 trim2_s trim2 50
 vtrim3 trim3_s 0 pwl(0 0 43n 0 43.1n {vdd} 88n {vdd} 88.1n 0)
-rtrim3 trim3_s trim3 50
 vtrim4 trim4_s 0 pwl(0 0 43n 0 43.1n {vdd} 88n {vdd} 88.1n 0)
-rtrim4 trim4_s trim4 50
 
 * varactor at mid-range, then 0.3 V and 1.5 V late in the first burst
 vtune vtune_s 0 pwl(0 0.9 20n 0.9 20.1n 0.3 30n 0.3 30.1n 1.5 41n 1.5 41.1n 0.9)
-rtune vtune_s vtune 1k
+xpins en_s pd_s trim0_s trim1_s trim2_s trim3_s trim4_s vtune_s en pd trim0 trim1 trim2 trim3 trim4 vtune tester_pins
 
 xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
 xport rfp rfn vpk tester_port

@@ -8,16 +8,10 @@ nipox phase noise estimate from the linearised core and a Leeson fit
 vvddc vddc 0 {vdd}
 vvddb vddb 0 {vddb}
 ven en_s 0 pwl(0 {vdd*enable} 1n {vdd*enable} 1.1n {vdd})
-ren en_s en 50
 vpd pd_s 0 0
-rpd pd_s pd 50
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
+xcode trim0_s trim1_s trim2_s trim3_s trim4_s tester_code code=0 vdd={vdd}
 vtune vtune_s 0 0.9
-rtune vtune_s vtune 1k
+xpins en_s pd_s trim0_s trim1_s trim2_s trim3_s trim4_s vtune_s en pd trim0 trim1 trim2 trim3 trim4 vtune tester_pins
 
 xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
 xport rfp rfn vpk tester_port

@@ -8,21 +8,10 @@ vvddb vddb 0 {vddb}
 
 * pd held high, en toggling every 100 ns
 vpd pd_s 0 {vdd}
-rpd pd_s pd 50
 ven en_s 0 pulse(0 {vdd} 50n 100p 100p 100n 200n)
-ren en_s en 50
-vtrim0 trim0_s 0 {vdd}
-rtrim0 trim0_s trim0 50
-vtrim1 trim1_s 0 0
-rtrim1 trim1_s trim1 50
-vtrim2 trim2_s 0 {vdd}
-rtrim2 trim2_s trim2 50
-vtrim3 trim3_s 0 {vdd}
-rtrim3 trim3_s trim3 50
-vtrim4 trim4_s 0 0
-rtrim4 trim4_s trim4 50
+xcode trim0_s trim1_s trim2_s trim3_s trim4_s tester_code code=13 vdd={vdd}
 vtune vtune_s 0 0.9
-rtune vtune_s vtune 1k
+xpins en_s pd_s trim0_s trim1_s trim2_s trim3_s trim4_s vtune_s en pd trim0 trim1 trim2 trim3 trim4 vtune tester_pins
 
 xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox
 xport rfp rfn vpk tester_port

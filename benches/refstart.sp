@@ -7,17 +7,10 @@ vvddc vddc 0 {vdd}
 vvddb vddb 0 pwl(0 0 0.5u {vddb})
 
 vpd pd_s 0 pwl(0 0 2.5u 0 2.5001u {vdd} 3u {vdd} 3.0001u 0)
-rpd pd_s pd 50
 ven en_s 0 0
-ren en_s en 50
-vtrim trim_s 0 0
-rtrim0 trim_s trim0 50
-rtrim1 trim_s trim1 50
-rtrim2 trim_s trim2 50
-rtrim3 trim_s trim3 50
-rtrim4 trim_s trim4 50
+xcode trim0_s trim1_s trim2_s trim3_s trim4_s tester_code code=0 vdd={vdd}
 vtune vtune_s 0 0.9
-rtune vtune_s vtune 1k
+xpins en_s pd_s trim0_s trim1_s trim2_s trim3_s trim4_s vtune_s en pd trim0 trim1 trim2 trim3 trim4 vtune tester_pins
 
 * the macro as wired at the top level, with an ammeter in the reference output
 xctrl vddc 0 en pd trim0 trim1 trim2 trim3 trim4 core_on ref_on c0 c1 c2 c3 c4 nipox_ctrl

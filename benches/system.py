@@ -28,6 +28,7 @@ def main():
             stop=second + 45e-9, step=STEP, saves=SAVES, seed=False), NAMES)
         found[0] = sim.burst_figures(table, vdd, vddb, FIRST + 25e-9, FIRST + 40e-9)
         found[31] = sim.burst_figures(table, vdd, vddb, second + 25e-9, second + 40e-9)
+        found["idle_vpk"] = wave.mean_over(table["time"], table["vpk"], FIRST - 100e-9, FIRST - 5e-9)
 
     def burst(code):
         start = FIRST + 30e-9
@@ -58,7 +59,9 @@ def main():
             burst(code)
         return found[code]["frequency_hz"], found[code]["vpk_v"]
 
-    result = trim.trim(measure)
+    # the detector is read with EN low, after the reference has started
+    ends()
+    result = trim.trim(measure, found["idle_vpk"])
     final = found[result.code]
     if "shifts" not in final:
         raise sim.SimulationError(f"the trim ended at end code {result.code}, which was not run with modulation")
@@ -73,6 +76,7 @@ def main():
         print(f"symbol at {level} V: {shift / 1e6:+.3f} MHz")
     for name, passed in checks.items():
         print(f"check {name}: {'pass' if passed else 'fail'}")
+    print(f"vpk idle {result.idle_vpk:.3f} V, in the burst {final['vpk_v']:.3f} V")
     print(f"code = {result.code}")
     print(f"ferr_mhz = {abs(result.error_hz) / 1e6:.4f}")
     print(f"pout_dbm = {wave.power_dbm(final['pout_w']):.4f}")

@@ -244,3 +244,21 @@ VGB is down within 20 ns. A standalone deck at tt and code 15 (a burst, then PD,
 kept) gave 2.5 uA at 100 ns after PD, against 12.8 uA before the change. The system bench
 (``signoff sim signoff/nipox.toml system --corner tt``) now reads 0.92 uA, and the powerdown
 bench at ff_hot still reads 2.56 uA.
+
+Settling figure that could not see a slow tail
+----------------------------------------------
+
+The trim bench judged every figure over 40 to 60 ns of each 60 ns burst, and a drift taken
+between two windows of such a record moves by only a small share of a node's amplitude when
+its time constant is near 200 ns. The trim bench now runs the chosen code once more as a
+150 ns packet. Output power, efficiency and the frequency error come from 130 to 150 ns of
+that packet, and drift_mhz compares its frequency over 25 to 40 ns with 130 to 150 ns. The
+own row trim_settling holds drift_mhz to 0.25 MHz, the drift that the frequency plan allows
+after the start-up window. The 1 us records of ``make settle`` stay the measure of the value
+that a long packet keeps, and this row is the part of it that CI can afford.
+
+With the circuits of main at 1f278e2 and the present benches,
+``signoff sim signoff/nipox.toml trim --corner tt`` gave drift_mhz = 2.21 MHz (code 17,
+2.43785 GHz over 25 to 40 ns, 2.43564 GHz over 130 to 150 ns), so the row fails there as
+it must. On main at 076a41c it gave 0.37 MHz (2.43800 and 2.43763 GHz), still above the row,
+and the frequency error of the packet was 2.37 MHz against 2.23 MHz in the trim window.

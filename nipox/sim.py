@@ -56,9 +56,9 @@ def pwl(points):
 def macro_deck(run, name, *, vdd, vddb, en, pd, trim, vtune, stop, step, saves, seed=True):
     """A deck of the whole macro in its tester fixture.
 
-    en, pd and vtune are lists of (time, level); trim is a list of (time, code). Digital pins
-    are driven from VDDC through 50 ohm, VTUNE through 1 kohm. step is the largest time
-    step; results are written at the simulator's own steps.
+    en, pd and vtune are lists of (time, level); trim is a list of (time, code). The pins are
+    driven through the fixture's source impedances. step is the largest time step; results
+    are written at the simulator's own steps.
     """
     codes = [(moment, code_bits(code)) for moment, code in trim]
     lines = [
@@ -70,15 +70,12 @@ def macro_deck(run, name, *, vdd, vddb, en, pd, trim, vtune, stop, step, saves, 
         f"vvddc vddc 0 {vdd}",
         f"vvddb vddb 0 {vddb}",
         f"ven en_s 0 {pwl([(t, vdd * v) for t, v in en])}",
-        "ren en_s en 50",
         f"vpd pd_s 0 {pwl([(t, vdd * v) for t, v in pd])}",
-        "rpd pd_s pd 50",
     ]
-    for bit in range(5):
-        lines += [f"vtrim{bit} trim{bit}_s 0 {pwl([(t, vdd * bits[bit]) for t, bits in codes])}", f"rtrim{bit} trim{bit}_s trim{bit} 50"]
+    lines += [f"vtrim{bit} trim{bit}_s 0 {pwl([(t, vdd * bits[bit]) for t, bits in codes])}" for bit in range(5)]
     lines += [
         f"vtune vtune_s 0 {pwl(vtune)}",
-        "rtune vtune_s vtune 1k",
+        "xpins en_s pd_s trim0_s trim1_s trim2_s trim3_s trim4_s vtune_s en pd trim0 trim1 trim2 trim3 trim4 vtune tester_pins",
         "xdut vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk nipox",
         "xport rfp rfn vpk tester_port",
     ]

@@ -13,9 +13,9 @@ from scipy.optimize import brentq
 TARGET_HZ = 2.440e9
 LIMIT_HZ = 6e6
 LOWEST_CODE, HIGHEST_CODE = 0, 31
-# the detector rests at 0.18 to 0.22 V and reads 0.29 V or more at 7 dBm at every corner, so
-# 0.26 V flags a part whose output is some 2 dB short of the limit
-VPK_MIN_V = 0.26
+# the detector rests at 0.13 to 0.29 V with EN low, depending on the corner, so a part is
+# judged on how far VPK rises in the burst, not on its level
+VPK_RISE_MIN_V = 0.05
 
 
 class TrimError(ValueError):
@@ -30,6 +30,7 @@ class Result:
     error_hz: float
     flags: list
     measured: list
+    idle_vpk: float
 
     @property
     def passed(self):
@@ -62,13 +63,20 @@ def interpolate(frequency_low_code, frequency_high_code, target=TARGET_HZ):
     return LOWEST_CODE + share * (HIGHEST_CODE - LOWEST_CODE)
 
 
-def trim(measure, target=TARGET_HZ, limit=LIMIT_HZ, vpk_min=VPK_MIN_V):
+def trim(measure, idle_vpk, target=TARGET_HZ, limit=LIMIT_HZ, rise_min=VPK_RISE_MIN_V):
     """Choose a trim code with at most four measurements.
 
     measure(code) returns (frequency in Hz, peak-detector voltage in V) for a burst at that
-    code. Frequency falls as the code rises. The end codes are measured, the code is
-    interpolated, measured, and moved by one step if its error exceeds half a step.
+    code, and idle_vpk is the detector voltage read with EN low. Frequency falls as the code
+    rises. The end codes are measured, the code is interpolated, measured, and moved by one
+    step if its error exceeds half a step.
     """
+    try:
+        idle_vpk = float(idle_vpk)
+    except (TypeError, ValueError):
+        raise TrimError(f"the idle detector reading {idle_vpk!r} is not a number") from None
+    if not math.isfinite(idle_vpk):
+        raise TrimError(f"the idle detector reading {idle_vpk!r} is not a number")
     measured = {}
 
     def take(code):
@@ -95,9 +103,10 @@ def trim(measure, target=TARGET_HZ, limit=LIMIT_HZ, vpk_min=VPK_MIN_V):
     error = frequency - target
     if abs(error) > limit:
         flags.append("range")
-    if any(reading[1] < vpk_min for reading in measured.values()):
+    if any(reading[1] - idle_vpk < rise_min for reading in measured.values()):
         flags.append("amplitude")
-    return Result(code, frequency, vpk, error, flags, sorted((code, *reading) for code, reading in measured.items()))
+    return Result(code, frequency, vpk, error, flags, sorted((code, *reading) for code, reading in measured.items()),
+                  idle_vpk)
 
 
 def _next_code(measured, code, guess, target):
@@ -147,23 +156,24 @@ def read_table(text):
     return table
 
 
-def from_table(table, **options):
+def from_table(table, idle_vpk, **options):
     """Trim against a table of earlier measurements, as if each row were a burst."""
     def measure(code):
         if code not in table:
             raise TrimError(f"the table has no row for code {code}, which the procedure asked for")
         return table[code]
-    return trim(measure, **options)
+    return trim(measure, idle_vpk, **options)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim nipox from a table of code, frequency and detector voltage")
     parser.add_argument("table", help="CSV file, or - for standard input")
+    parser.add_argument("--idle-vpk", type=float, required=True, help="detector voltage read with EN low")
     parser.add_argument("--target", type=float, default=TARGET_HZ)
     args = parser.parse_args(argv)
     text = sys.stdin.read() if args.table == "-" else open(args.table).read()
     try:
-        result = from_table(read_table(text), target=args.target)
+        result = from_table(read_table(text), args.idle_vpk, target=args.target)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -171,6 +181,7 @@ def main(argv=None):
     print(f"frequency_hz = {result.frequency_hz:.6g}")
     print(f"error_hz = {result.error_hz:.6g}")
     print(f"vpk_v = {result.vpk_v:.4g}")
+    print(f"vpk_rise_v = {result.vpk_v - result.idle_vpk:.4g}")
     print("flags = " + (",".join(result.flags) or "none"))
     return 0 if result.passed else 1
 
