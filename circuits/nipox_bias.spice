@@ -1,16 +1,74 @@
 * nipox bias, cascode divider and level shifters
 
+* thick level shifter from vddc to vddb
+.subckt nipox_shifter VDDC VDDB VSS IN IN_B X X_B OUT
+xmin IN_B IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
+xmip IN_B IN VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
+xmln1 X_B IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
+xmln2 X IN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
+xmlp1 X_B X VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
+xmlp2 X X_B VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
+xmop OUT X_B VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.1 pF bank gate or the reference enable, settles in standby
+xmon OUT X_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ static load only
+.ends nipox_shifter
+
+* bias rail near 1.40 V from vddb
+.subckt nipox_rail VDDB VSS IREF PGATE REFEN REF_OFF RAIL SENSE
+
+* reference
+xmvrsrc vref PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ one unit of the replica feed, about 12 uA
+xrvref vref vref_d VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ the drop rises with iref and offsets the falling diode voltage over temperature
+xmvrdio vref_d vref_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ near weak inversion, tracks the pair threshold
+xcvref vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, filters the reference
+
+* error amplifier
+xmtail tail IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=56 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 56 units give 280 uA
+xmina sink fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair in weak inversion, feedback side
+xminb gate vref tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair, reference side
+xmsink sink sink VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ load of the feedback side
+xmboost gate PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 125 uA of the pair current bypasses the diode, which raises the gain at the gate node
+xmdiode gate gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ diode of the pass mirror at about 8 uA
+xmpass RAIL gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ forty times the diode, saturated at vddb 1.62 V and ss_cold
+xmpassoff gate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the pass device off in power-down
+xmrailoff RAIL REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ empties the rail in power-down
+
+* feedback and decoupling
+xrfb1 SENSE fb VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ with xrfb2 sets the rail near 1.40 V
+xrfb2 fb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 50 kohm in all, 25 uA
+xcff SENSE fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cancels the pole of the divider and the pair's input
+xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 70 pF of thick oxide, carries the cascode turn-on and sets the dominant pole
+.ends nipox_rail
+
+* cascode switch, divider and decoupling on the rail
+.subckt nipox_cascode VSS RAIL CORE_BUF CORE_OFF VCAS
+
+* switch and its driver
+xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.5 V
+xmswup sw_gate CORE_BUF RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ vsg of 0.3 V or less while the core runs
+xmsw vtop sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ a few ohms with the full rail on its gate, so vcas follows within 1.5 ns at ss_cold
+
+* divider
+xrtop vtop VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=10 $ about 10 ohm, the top leg
+xrbot0 VCAS vbot VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ about 2.6 kohm, two in series set vcas at 0.99 of the rail with 0.27 mA
+xrbot1 vbot VSS VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ bottom leg unit
+xmvcasoff VCAS CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ discharges vcas in a few ns
+
+* the rail carries the divider's current in standby too, so the enable steps no load onto it
+xmdummy dummy CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ about 30 ohm, small against the leg
+xrdummy0 RAIL dummy_mid VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of the bottom leg
+xrdummy1 dummy_mid dummy VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of the bottom leg
+
+* decoupling returned to the rail, so the turn-on draws no charge for it
+xcvcas0 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ four give 8.3 pF against m2 cgd
+xcvcas1 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+xcvcas2 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+xcvcas3 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+.ends nipox_cascode
+
 .subckt nipox_bias VDDC VDDB VSS IREF REF_ON CORE_ON C0 C1 C2 C3 C4 REFEN VGB VCAS G0 G1 G2 G3 G4 IPK
 
 * reference enable shifter
-xmirefn ref_b REF_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
-xmirefp ref_b REF_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
-xmlrefn1 ref_xb REF_ON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
-xmlrefn2 ref_x ref_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
-xmlrefp1 ref_xb ref_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
-xmlrefp2 ref_x ref_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
-xmrefon_p REFEN ref_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the reference enable inverter
-xmrefon_n REFEN ref_xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ static load only
+xshref VDDC VDDB VSS REF_ON ref_b ref_x ref_xb REFEN nipox_shifter
 xmrefoff_p ref_off ref_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ drives the power-down clamps
 xmrefoff_n ref_off ref_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ static load only
 
@@ -26,69 +84,17 @@ xcreserve2 core_vdd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ reservoir unit
 xcreserve3 core_vdd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ reservoir unit
 xmicore3n core_off core_buf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ releases the vcas pull-down
 xmicore3p core_off core_buf VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ turns the vcas pull-down on
-xmgateup sw_gate core_buf VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ gate swings only to vddc. vsg of 0.5 to 0.8 V keeps it nearly off while the core runs, under 0.1 mA at ff
-xmgatecas sw_gate VDDB gate_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=60 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ gate on vddb, holds the thin drain under 1.8 V
-xmgatedown gate_mid core_buf VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin nmos on vddc logic, so the turn-on waits for no latch
 
 * bank gate shifters
-xmic0n c0_b C0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
-xmic0p c0_b C0 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
-xmlc0n1 c0_xb C0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
-xmlc0n2 c0_x c0_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
-xmlc0p1 c0_xb c0_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
-xmlc0p2 c0_x c0_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
-xmg0p G0 c0_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.1 pF bank gate, settles in standby
-xmg0n G0 c0_xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ 0.1 pF bank gate
+xsh0 VDDC VDDB VSS C0 c0_b c0_x c0_xb G0 nipox_shifter
+xsh1 VDDC VDDB VSS C1 c1_b c1_x c1_xb G1 nipox_shifter
+xsh2 VDDC VDDB VSS C2 c2_b c2_x c2_xb G2 nipox_shifter
+xsh3 VDDC VDDB VSS C3 c3_b c3_x c3_xb G3 nipox_shifter
+xsh4 VDDC VDDB VSS C4 c4_b c4_x c4_xb G4 nipox_shifter
 
-xmic1n c1_b C1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
-xmic1p c1_b C1 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
-xmlc1n1 c1_xb C1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
-xmlc1n2 c1_x c1_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
-xmlc1p1 c1_xb c1_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
-xmlc1p2 c1_x c1_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
-xmg1p G1 c1_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.1 pF bank gate, settles in standby
-xmg1n G1 c1_xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ 0.1 pF bank gate
-
-xmic2n c2_b C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
-xmic2p c2_b C2 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
-xmlc2n1 c2_xb C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
-xmlc2n2 c2_x c2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
-xmlc2p1 c2_xb c2_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
-xmlc2p2 c2_x c2_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
-xmg2p G2 c2_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.1 pF bank gate, settles in standby
-xmg2n G2 c2_xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ 0.1 pF bank gate
-
-xmic3n c3_b C3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
-xmic3p c3_b C3 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
-xmlc3n1 c3_xb C3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
-xmlc3n2 c3_x c3_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
-xmlc3p1 c3_xb c3_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
-xmlc3p2 c3_x c3_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
-xmg3p G3 c3_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.1 pF bank gate, settles in standby
-xmg3n G3 c3_xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ 0.1 pF bank gate
-
-xmic4n c4_b C4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ thin inverter on vddc
-xmic4p c4_b C4 VDDC VDDC sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ twice the nmos for equal edges
-xmlc4n1 c4_xb C4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ vddc gate at 1.14 V still overpowers the latch pmos
-xmlc4n2 c4_x c4_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ matches the other side
-xmlc4p1 c4_xb c4_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak latch pmos, static only
-xmlc4p2 c4_x c4_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches the other side
-xmg4p G4 c4_xb VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ 0.1 pF bank gate, settles in standby
-xmg4n G4 c4_xb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ 0.1 pF bank gate
-
-* cascode divider
-xmsw vtop sw_gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 m=60 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 12 ohm at tt, a third of the top leg
-xrtop vtop VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=5 $ about 20 ohm, so the switch moves the ratio little over corners
-xrbot0 VCAS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ about 2.6 kohm, four in parallel set 0.95 vddb at 4.8 mW
-xrbot1 VCAS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ bottom leg unit
-xrbot2 VCAS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ bottom leg unit
-xrbot3 VCAS VSS VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ bottom leg unit
-xmvcascas VCAS VDDB vcas_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 m=16 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ gate on vddb, holds the thin drain under 1.8 V
-xmvcasoff vcas_mid core_off VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ discharges the decap in a few ns
-xcvcas0 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ four give 8.3 pF against 0.2 to 0.5 pF of m2 cgd
-xcvcas1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
-xcvcas2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
-xcvcas3 VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+* bias rail and cascode divider
+xrail VDDB VSS IREF pgate REFEN ref_off rail rail nipox_rail
+xcascode VSS rail core_buf core_off VCAS nipox_cascode
 
 * reference sink and mirrors
 xmref IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ four units at 5 uA each
