@@ -4,14 +4,14 @@ nipox bias rail loop gain, divider on and off
 vvddc vddc 0 {vdd}
 vvddb vddb 0 {vddb}
 
-* reference and its mirror diode, as in nipox_bias
-xref vddb 0 vddb iref nipox_ref
-xmref iref iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xmfeed pgate iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xmpd pgate pgate vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* reference and bias as in the macro; the rail under test mirrors their currents
+vrefon ref_on 0 {vdd}
+xref vddb 0 refen iref nipox_ref
+xbias vddc vddb 0 iref ref_on 0 0 0 0 0 0 refen vgb vcas_idle g0 g1 g2 g3 g4 ipk nipox_bias
+vipk ipk 0 0.3
 
 * loop broken at the feedback divider: 1 H carries the dc, 1 F the test signal
-xrail vddb 0 iref pgate vddb 0 rail sense nipox_rail
+xrail vddb 0 iref xbias.pgate vddb 0 rail sense nipox_rail
 lbreak rail sense 1
 cinject sense drive 1
 vdrive drive 0 dc 0 ac 1
@@ -20,15 +20,9 @@ vdrive drive 0 dc 0 ac 1
 vcorebuf core_buf 0 {vdd*on}
 vcoreoff core_off 0 {vdd*(1-on)}
 xcascode 0 rail core_buf core_off vcas nipox_cascode
-vvgb vgb 0 0.8
 vcore core_on 0 {vdd*on}
 xosc vddc vddb 0 dp dn xp xn vgb vcas core_on vtune 0 0 0 0 0 g0 g1 g2 g3 g4 nipox_osc
 vtune vtune 0 0.9
-vg0 g0 0 0
-vg1 g1 0 0
-vg2 g2 0 0
-vg3 g3 0 0
-vg4 g4 0 0
 xcoils vddc dp dn xp xn rfp rfn nipox_coils
 rport rfp rfn 50
 

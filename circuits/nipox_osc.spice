@@ -16,10 +16,10 @@ xp OUT IN VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 .subckt nipox_osc VDDC VDDB VSS DP DN XP XN VGB VCAS CORE_ON VTUNE C0 C1 C2 C3 C4 G0 G1 G2 G3 G4
 
 * switch pair and cascodes
-xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=80 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ 400 um, a few ohms at full gate swing; shared diffusions
-xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=80 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ mirror of m1p
-xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=100 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 1 mm keeps its drop near 0.1 v at the drain minimum
-xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=100 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ mirror of m2p
+xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ 600 um, a few ohms at full gate swing; shared diffusions
+xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ mirror of m1p
+xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 2 mm, because vcas from the 1.40 V rail leaves about 0.6 V of overdrive
+xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ mirror of m2p
 
 * cross feedback and gate bias
 xcfp DP gn sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pf against the m1 gate, gate swing about 2/3 of the drain

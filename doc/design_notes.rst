@@ -262,3 +262,95 @@ With the circuits of main at 1f278e2 and the present benches,
 2.43785 GHz over 25 to 40 ns, 2.43564 GHz over 130 to 150 ns), so the row fails there as
 it must. On main at 076a41c it gave 0.37 MHz (2.43800 and 2.43763 GHz), still above the row,
 and the frequency error of the packet was 2.37 MHz against 2.23 MHz in the trim window.
+
+Bias rail for the cascode divider
+---------------------------------
+
+The VCAS divider now hangs from an internal rail near 1.40 V instead of VDDB. The rail is
+held by nipox_rail in nipox_bias. Its reference is a unit of the replica feed into a
+res_high_po resistor over a thick nfet diode, so the rising drop across the resistor offsets
+the falling diode voltage. A thick nfet pair compares the divided rail with it, and the
+reference side drives the diode of a pass mirror of forty. A pfet source takes 125 uA of
+that side's current past the diode, so the gate node has several times the gain of a plain
+diode load while its pole stays far above the loop's unity gain. About 70 pF of thick gate
+oxide on the rail is the dominant pole and carries the cascode turn-on.
+
+Three changes keep the rail still when the core turns on. The VCAS decoupling returns to
+the rail, so closing the switch moves its charge between two plates of the same node
+instead of drawing it from the rail. A copy of the divider's bottom leg loads the rail while
+the core is off and is switched off as the divider is switched on, so the regulator sees the
+same load in standby and in a burst. The switch is a thin pfet on the rail, driven by a thin
+inverter on the rail; no terminal of either can see more than the rail. What the rail still
+supplies at the enable edge is the charge of the cascode gates, about 4 pC.
+
+The first loop used a plain diode load on the pass mirror. In standby the rail carried only
+its feedback divider, so the pair stood far off balance, the rail sat 0.2 V above its
+burst level, and after the enable edge it fell back over several hundred ns (a standalone
+deck of nipox_ref, nipox_bias, nipox_osc and nipox_coils at tt, core_on at 1 us, 20 ps
+steps, not kept). With the steered load and the boosted gate node, and with the 1 mm
+cascodes of that time, the same deck gave a dip of 46 mV at tt and 38 mV at ss_cold after
+core_on, and the rail was back within 4 mV at 25 ns at tt and within 1 mV at ss_cold. The
+cascode gates have since doubled, so the dip is larger now and has not been run again.
+
+The loop is broken at the feedback divider by 1 H and 1 F in benches/rail_loop.sp, with the
+real divider, its copy and the cascode gates of nipox_osc as load
+(``signoff sim signoff/nipox.toml rail_loop --corner C``). The phase margin with the divider
+on and off is 57.0 and 58.2 degrees at tt, 69.1 and 70.5 at ss_cold, 61.2 and 62.7 at
+ss_hot, 54.9 and 54.9 at ff_hot and 62.6 and 62.2 at ff_hot_lv. The unity-gain frequency
+with the divider on runs from 15.5 MHz at ss_cold to 26.7 MHz at ff_hot, and the gain at low
+frequency is 25 to 32 dB.
+
+Slow VCAS behind the rail
+-------------------------
+
+A thin pfet of 210 um and a 20 ohm top leg brought VCAS to 53 % of its final value 1.5 ns
+after core_on at ss_cold (the standalone deck above), because the switch and the leg
+charge 8.3 pF and the cascode gates. The switch is now 420 um and the top leg 10 ohm. The
+startup bench (``signoff sim signoff/nipox.toml startup --corner C``), which times both
+edges from EN, gives t_vcas_ns 1.67 against t_footer_ns 0.86 at tt, and 3.76 against 2.81 at
+ss_cold. At ss_cold most of this is the logic's delay to core_on, which the footer shares,
+and VCAS follows the footer by 0.95 ns. The 1.5 ns from EN is still missed at ss_cold, as
+it was before the rail (2.9 ns).
+
+Reference that follows VDDB
+---------------------------
+
+Bursts at code 17 (a standalone deck built with nipox/sim.py's macro_deck, 60 ns, 2 ps,
+frequency over 40 to 60 ns, not kept) moved the rail from 1.392 V at VDDB 1.62 V to
+1.467 V at 1.98 V at tt. The feedback holds the divided rail within 6 mV of the reference,
+but the reference itself moved from 1.075 to 1.129 V, because its pfet source from the
+replica feed and IREF both follow VDDB. A pfet source four times as long (w=10, l=4) cut
+the movement of the reference to 34 mV, but its lower current put the reference at 0.96 V,
+where the thick input pair has no headroom, and the divided rail stood 40 mV off. That
+change was taken back. The reference needs a source that does not see VDDB, for example a
+cascode on the pfet source or a current taken from the nfet side of IREF.
+
+Drain efficiency at the rail's VCAS
+-----------------------------------
+
+With the landed 1 mm cascodes, VCAS from the rail (1.41 V at ss_hot, against 1.54 V before)
+gave 5.29 dBm and 14.5 % at ss_hot (``signoff sim signoff/nipox.toml trim --corner
+ss_hot``), and 7.93 dBm and 20.6 % at tt and code 17 (a standalone burst as above).
+Attempts at ss_hot and code 13, each a standalone burst with the power split over 40 to
+60 ns:
+
+- cascodes of 2 mm: 7.65 dBm and 19.0 %, and 9.87 dBm and 24.9 % at tt and code 17;
+- cascodes of 2 mm and switches of 600 um: 8.51 dBm and 20.0 %. Of 35.5 mW from VDDC the
+  stack took 20.6 mW, the output branch 8.9 mW, the tank coil 4.2 mW and the bank 0.9 mW;
+- feedback capacitors of 32 um instead of 24 um on top: 20.5 %;
+- gate bias lowered by a wider replica (12, 16 and 24 units instead of 8, with switches of
+  600 and 800 um): 20.0 % and 20.2 %, and with 24 units the core did not start within 60 ns;
+- output coils of 3.2 nH (heavier load): 17.2 %; of 5 nH (lighter load): 19.1 %; output
+  capacitors of 34 um: 16.6 %.
+
+The drain swings nearly sinusoidally between 0.29 and 1.92 V at ss_hot, and the switch gate
+between 0.33 and 1.35 V around VGB 0.85 V, so each switch conducts for most of the period.
+The DC current is about 1.4 times the fundamental, close to class A, and neither the load
+nor the feedback ratio changes that. A shorter conduction angle needs a lower gate bias once
+the amplitude has grown, while start-up needs the present one. The second attempt is kept
+(cascodes of 2 mm, switches of 600 um). The trim bench then gives 10.55 dBm and 27.2 % at
+tt, 9.32 dBm and 26.3 % at ss_cold, 8.85 dBm and 22.5 % at ss_hot, 11.26 dBm and 26.3 % at
+ff_hot and 9.82 dBm and 24.5 % at ff_hot_lv, all at code 0, because the larger cascodes
+put every code below 2.440 GHz. Output power is above 8 dBm at every corner. Drain
+efficiency stays under 28 % at every corner after three recorded attempts.
+
