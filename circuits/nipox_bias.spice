@@ -16,8 +16,8 @@ xmon OUT X_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.21
 .subckt nipox_rail VDDB VSS IREF PGATE REFEN REF_OFF RAIL SENSE
 
 * reference
-xmvrsrc vref PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ one unit of the replica feed, about 12 uA
-xrvref vref vref_d VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ the drop rises with iref and offsets the falling diode voltage over temperature
+xmvrsrc vref PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ the w/l of a feed unit, about 12 uA; long, so its current hardly follows vddb
+xrvref vref vref_d VSS sky130_fd_pr__res_high_po w=0.35 l=26 $ the drop rises with iref and offsets the falling diode voltage over temperature
 xmvrdio vref_d vref_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ near weak inversion, tracks the pair threshold
 xcvref vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, filters the reference
 
@@ -27,14 +27,18 @@ xmina sink fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 ad=2.9 as=2.9
 xminb gate vref tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair, reference side
 xmsink sink sink VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ load of the feedback side
 xmboost gate PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 125 uA of the pair current bypasses the diode, which raises the gain at the gate node
-xmdiode gate gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ diode of the pass mirror at about 8 uA
-xmpass RAIL gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ forty times the diode, saturated at vddb 1.62 V and ss_cold
+xmdiode gate gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ diode of the pass mirror at about 8 uA
+xmpass RAIL gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ forty times the diode, saturated at vddb 1.62 V and ss_cold
 xmpassoff gate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the pass device off in power-down
 xmrailoff RAIL REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ empties the rail in power-down
 
 * feedback and decoupling
-xrfb1 SENSE fb VSS sky130_fd_pr__res_high_po w=0.35 l=11 $ with xrfb2 sets the rail near 1.40 V
+xrfb1 SENSE fb VSS sky130_fd_pr__res_high_po w=0.35 l=14 $ with xrfb2 and the line path sets the rail near 1.40 V
 xrfb2 fb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 50 kohm in all, 25 uA
+xmline line REF_OFF VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ opens the line path in power-down
+xrline0 line line0 VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ about 6 uA from vddb into fb; cancels the reference's rise with vddb
+xrline1 line0 line1 VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ line path unit
+xrline2 line1 fb VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ line path unit
 xcff SENSE fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cancels the pole of the divider and the pair's input
 xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 70 pF of thick oxide, carries the cascode turn-on and sets the dominant pole
 .ends nipox_rail
