@@ -293,12 +293,8 @@ core_on, and the rail was back within 4 mV at 25 ns at tt and within 1 mV at ss_
 cascode gates have since doubled, so the dip is larger now and has not been run again.
 
 The loop is broken at the feedback divider by 1 H and 1 F in benches/rail_loop.sp, with the
-real divider, its copy and the cascode gates of nipox_osc as load
-(``signoff sim signoff/nipox.toml rail_loop --corner C``). The phase margin with the divider
-on and off is 57.0 and 58.2 degrees at tt, 69.1 and 70.5 at ss_cold, 61.2 and 62.7 at
-ss_hot, 54.9 and 54.9 at ff_hot and 62.6 and 62.2 at ff_hot_lv. The unity-gain frequency
-with the divider on runs from 15.5 MHz at ss_cold to 26.7 MHz at ff_hot, and the gain at low
-frequency is 25 to 32 dB.
+real divider, its copy and the cascode gates of nipox_osc as load. Its figures are given
+under the reference entry below.
 
 Slow VCAS behind the rail
 -------------------------
@@ -317,13 +313,26 @@ Reference that follows VDDB
 
 Bursts at code 17 (a standalone deck built with nipox/sim.py's macro_deck, 60 ns, 2 ps,
 frequency over 40 to 60 ns, not kept) moved the rail from 1.392 V at VDDB 1.62 V to
-1.467 V at 1.98 V at tt. The feedback holds the divided rail within 6 mV of the reference,
-but the reference itself moved from 1.075 to 1.129 V, because its pfet source from the
-replica feed and IREF both follow VDDB. A pfet source four times as long (w=10, l=4) cut
-the movement of the reference to 34 mV, but its lower current put the reference at 0.96 V,
-where the thick input pair has no headroom, and the divided rail stood 40 mV off. That
-change was taken back. The reference needs a source that does not see VDDB, for example a
-cascode on the pfet source or a current taken from the nfet side of IREF.
+1.467 V at 1.98 V at tt, and the frequency by -0.078 MHz/mV. The feedback held the divided
+rail within 6 mV of the reference, but the reference itself moved from 1.075 to 1.129 V
+(operating points of benches/rail_loop.sp at both supply ends). Its pfet source from the
+replica feed and IREF both follow VDDB.
+
+A source four times as long took 20 mV of the movement away, and its lower current put the
+reference at 1.00 V, where the thick input pair has no headroom and the divided rail stood
+15 mV off. With a longer reference resistor the reference is back at 1.05 V at tt, and it
+still rises by 44 mV over the VDDB range, because IREF rises by about 7 %. A path of about
+100 kohm from VDDB into the feedback node now cancels that rise. It is opened in power-down
+by a thick pfet on REF_OFF. The rail then moves by 25 mV at tt, 16 mV at ss_cold, 32 mV at
+ss_hot and 42 mV at ff_hot_lv over VDDB 1.62 to 1.98 V, against 66 mV at tt before, and sits
+at 1.36 to 1.42 V over the corners. At ss_cold and ff_hot_lv the divided rail stands 11 to
+15 mV from the reference, the static error of a loop gain near 25 dB.
+
+A pass device of 800 um left the same 15 mV error at ss_cold and VDDB 1.62 V, so it is now
+1200 um with its diode at 30 um. The phase margin with the divider on is then 57.3 degrees
+at tt, 70.5 at ss_cold, 61.8 at ss_hot, 53.1 at ff_hot and 60.8 at ff_hot_lv (54.0 or more
+with it off), and the unity-gain frequency is 14 to 22 MHz
+(``signoff sim signoff/nipox.toml rail_loop --corner C``).
 
 Drain efficiency at the rail's VCAS
 -----------------------------------
