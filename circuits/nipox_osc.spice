@@ -1,9 +1,9 @@
 * nipox oscillator core
 
 .subckt nipox_bank_unit P N G PULL VSS
-xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  $ about 29 ff, two in series less the off switch give the 8.5 mhz step
+xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0  $ about 20 ff, two in series less the off switch give a 6.6 mhz step at tt and 8.4 mhz at ss and 85 c
 xswitch a G b VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ thick, the off switch sees most of the drain swing; 7 um trades on-state loss against off capacitance
-xbottom b N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6  $ mirror of the top plate
+xbottom b N sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0  $ mirror of the top plate
 xpulla a PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kohm, far above the plate reactance
 xpullb b PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ same as the a side
 .ends nipox_bank_unit
@@ -39,16 +39,14 @@ xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 ff, gate swings abo
 xccvn DN vgn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ mirror of xccvp
 xvarp VTUNE vgp VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ well on vddc so the gate never reaches accumulation; inversion edge near vtune 1 v
 xvarn VTUNE vgn VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
-xrvp vgp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kohm, gate held at 0 v so the swing trough starts inversion below vtune 0.9 v at ss
-xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20  $ mirror of xrvp
+xrvp vgp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, gate held at 0 v and back from the pumped shift within 10 ns
+xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ mirror of xrvp
 
 * corner-stable tank capacitance
-xcfixp DP fixp sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ 8.8 pf, seven times the mos capacitor; mim and thick oxide move in opposite directions over the corners
-xcfixn DN fixn sky130_fd_pr__cap_mim_m3_1 w=66 l=66  $ mirror of xcfixp
-xfixp VSS fixp VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ thick oxide in accumulation, 1.25 pf, moves about 3 % over the corners
-xfixn VSS fixn VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
-xrfixp fixp VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=4  $ about 3.6 kohm, so the gate recovers from the shift that the swing pumps in tens of ns
-xrfixn fixn VDDB VSS sky130_fd_pr__res_high_po w=0.35 l=4  $ mirror of xrfixp
+xfixp VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.63 pf of thick oxide with its gate on the drain, so no bias node is pumped; accumulated above 0.5 v
+xfixn VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
+xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff
+xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirror of xcentrep
 
 * output capacitors
 xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pf, with the 4 nh output coil each drain sees about 90 ohm
@@ -91,11 +89,5 @@ xb4u12 DP DN G4 pull4 VSS nipox_bank_unit
 xb4u13 DP DN G4 pull4 VSS nipox_bank_unit
 xb4u14 DP DN G4 pull4 VSS nipox_bank_unit
 xb4u15 DP DN G4 pull4 VSS nipox_bank_unit
-
-* wire loads
-xwdp DP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ drain route estimate, about 20 ff
-xwdn DN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ drain route estimate
-xwxp XP VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ output route estimate
-xwxn XN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ output route estimate
 
 .ends nipox_osc

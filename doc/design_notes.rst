@@ -363,3 +363,57 @@ ff_hot and 9.82 dBm and 24.5 % at ff_hot_lv, all at code 0, because the larger c
 put every code below 2.440 GHz. Output power is above 8 dBm at every corner. Drain
 efficiency stays under 28 % at every corner after three recorded attempts.
 
+Fixed capacitance gate pumped by the swing
+------------------------------------------
+
+The gate of the fixed tank capacitance sat between an 8.8 pF MIM capacitor and a thick pfet
+of 1.25 pF and was biased from VDDB through 3.6 kohm. The swing moved its mean by about
+40 mV as the burst grew, and it came back with a time constant of about 36 ns at about
+0.03 MHz/mV. A 1.4 kohm resistor, the attempt recorded in the entry above, shortened the
+tail but raised the code-0 shift of the burst bench at ff_hot.
+
+The fixed capacitance is now a thick pfet whose gate is the drain itself, with its source,
+drain and n-well on VSS. The tank coil holds the mean of the drain at VDDC, so no node of
+this capacitor has a level that the swing can move and nothing has to recover. The drain
+swings from about 0.15 V to 2.5 V, and the device is in accumulation above about 0.5 V,
+where it gives 97 % of its accumulated capacitance at tt and 85 % at ff and 85 C
+(a C-V sweep of one device at 1 GHz). Its accumulated capacitance moves by under 0.5 %
+between ss at -40 C and ff at 85 C, and the cap corners of the kit do not reach it. The
+same sweep of the MIM and thick pfet pair would have moved by the MIM's 11 % area term in
+a crossing.
+
+A 300 ns record at tt and code 17 with a 4 ps step (a standalone deck built with
+``nipox.sim.macro_deck``, not kept) then gave the frequency 0.33 MHz above its value at
+300 ns over 25 to 30 ns, 0.15 MHz over 30 to 35 ns and 0.04 MHz over 40 to 45 ns,
+against 0.55, 0.26 and 0.13 MHz before.
+
+Varactor gate with a 7 ns tail
+------------------------------
+
+In the same record the varactor gate held 15 mV above its final level at 10 ns and came
+back with a time constant of about 7 ns, because its 20 kohm bias resistor works against
+the coupling capacitor and up to 0.7 pF of inverted varactor. The resistor is now about
+5 kohm. The gate is then settled within 0.3 mV by 15 ns, and its loss is about 25 uW a
+side at the 0.35 V swing. The frequency over 25 to 30 ns lies 0.28 MHz above its value at
+120 ns (same deck, 120 ns record).
+
+What is left follows the mean of the switch gates, which sat 6.8, 2.9, 1.3 and 0.6 mV below
+its final level over 10 to 15, 15 to 20, 20 to 25 and 25 to 30 ns, at about 0.47 MHz per mV.
+Its time constant of 5 to 7 ns comes from VGB (250 ohm and 16 pF behind the replica) and
+from the gate bias resistors, so the 0.25 MHz aim at 25 ns is still missed by about
+0.1 MHz at tt. VCAS stayed within 0.07 mV of its final level from 10 ns on.
+
+Frequency plan after the larger switches and cascodes
+-----------------------------------------------------
+
+With the switches at 600 um and the cascodes at 2 mm, the fixed capacitance of 1.05 pF
+and a centring device of 20 um, and the wire-load estimates taken out of the schematic,
+60 ns bursts at tt (a scratch command bench on ``nipox.tester``, frequency over 40 to
+60 ns, not kept) gave 2.3296 GHz at code 0, 2.1973 GHz at code 15 and 2.0573 GHz at
+code 31: the tank held about 0.5 pF a side too much. The fixed capacitance is now three
+units (0.63 pF) and the centring device 10 um. With the bank unit's plates at 3.2 um the
+same bursts gave 2.5568, 2.4370 and 2.3132 GHz at tt, but the step between codes 7 and 8,
+where ss_hot meets 2.440 GHz, was near 11 MHz (2.5049 to 2.2046 GHz over the 31 codes).
+With plates of 3.0 um the bursts give 2.5581 GHz at code 0 and 2.3471 GHz at code 31 at
+tt, 2.4541 and 2.4475 GHz at codes 15 and 16 (6.6 MHz), and at ss_hot 2.5063 and
+2.2453 GHz at the ends and 2.4470 and 2.4387 GHz at codes 7 and 8 (8.4 MHz).
