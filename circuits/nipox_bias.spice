@@ -100,6 +100,12 @@ xsh4 VDDC VDDB VSS C4 c4_b c4_x c4_xb G4 nipox_shifter
 xrail VDDB VSS IREF pgate REFEN ref_off rail rail nipox_rail
 xcascode VSS rail core_buf core_off VCAS nipox_cascode
 
+* charge for the cascode gates, pushed into the rail as the switch closes
+xmkickn kick core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the charge after the burst
+xmkickp kick core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises with the switch gate's fall, under 1 ns into 5 pF
+xckick0 kick rail sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ two give 5 pF, about 6 pC at vddc, the charge that the cascode gates take from the rail
+xckick1 kick rail sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ kick unit
+
 * reference sink and mirrors
 xmref IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ four units at 5 uA each
 xmfeed pgate IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ five units give 25 uA

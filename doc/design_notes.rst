@@ -417,3 +417,21 @@ where ss_hot meets 2.440 GHz, was near 11 MHz (2.5049 to 2.2046 GHz over the 31 
 With plates of 3.0 um the bursts give 2.5581 GHz at code 0 and 2.3471 GHz at code 31 at
 tt, 2.4541 and 2.4475 GHz at codes 15 and 16 (6.6 MHz), and at ss_hot 2.5063 and
 2.2453 GHz at the ends and 2.4470 and 2.4387 GHz at codes 7 and 8 (8.4 MHz).
+
+Rail dip at the enable edge
+---------------------------
+
+The trim bench at tt and code 17 (``signoff sim signoff/nipox.toml trim --corner tt``) gave
+drift_mhz 0.53, with the packet at 2.44018 GHz over 25 to 40 ns and 2.44071 GHz over 130
+to 150 ns. A 150 ns record of the same burst with the bias nodes saved (a scratch command
+bench on ``nipox.sim.macro_deck``, not kept) showed the cause. The 2 mm cascode gates take
+about 6 pC from the rail as the switch closes, so the rail fell from 1.376 V to 1.289 V at
+3 ns after the edge. The loop brought it back over 15 ns and overshot by 6.4 mV at 22 ns,
+and VCAS followed, so the frequency sat 0.9 MHz low over 25 to 30 ns and 0.3 MHz low over
+30 to 40 ns.
+
+A thin inverter on VDDC, driven by the core buffer's input, now lifts one side of 5 pF of
+MIM whose other side is the rail, so the charge that the cascode gates take arrives with
+them. The dip is 42 mV, VCAS is within 22 mV of its final level 3 ns after the edge
+instead of 85 mV, and the overshoot is 2.3 mV. The trim bench gives drift_mhz 0.17 at tt
+and 0.32 at ss_hot (``signoff sim signoff/nipox.toml trim --corner tt,ss_hot``).
