@@ -435,3 +435,19 @@ MIM whose other side is the rail, so the charge that the cascode gates take arri
 them. The dip is 42 mV, VCAS is within 22 mV of its final level 3 ns after the edge
 instead of 85 mV, and the overshoot is 2.3 mV. The trim bench gives drift_mhz 0.17 at tt
 and 0.32 at ss_hot (``signoff sim signoff/nipox.toml trim --corner tt,ss_hot``).
+
+Pushing from VDDC
+-----------------
+
+With the divider on the regulated rail, the pushing bench at tt on e2720f8
+(``signoff sim signoff/nipox.toml pushing --corner tt``, 150 ns packets at code 17) gave
+2.45005 and 2.43454 GHz at VDDB 1.62 and 1.98 V, -0.043 MHz/mV, inside the 0.05 MHz/mV
+target, against -0.23 MHz/mV with the divider on VDDB. VDDC still pushes by +0.214 MHz/mV
+(2.42727 and 2.45292 GHz at 1.14 and 1.26 V), about what it did before the rail.
+
+The varactor's n-well sits on VDDC, so its threshold follows the supply. With the well on
+VDDB instead (a scratch copy of the netlist, 60 ns bursts at code 17 at tt with VDDC at
+1.14 and 1.26 V) the pushing was +0.206 MHz/mV, so the well explains under a twentieth of
+it. The rest follows the amplitude, which scales with VDDC and moves the mean of the
+nonlinear capacitances on the drains and the switch gates. The 0.05 MHz/mV target on VDDC
+is missed.
