@@ -46,6 +46,7 @@ class Canvas:
         self.cuts = {name: [] for name in CUTS}
         self.labels = []
         self.buses = []
+        self.grid = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         box = db.Box(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -63,8 +64,22 @@ class Canvas:
         for i in range(nx):
             for j in range(ny):
                 cx, cy = sx + i * step, sy + j * step
-                self.cuts[cut].append(db.Box(snap(cx - size / 2), snap(cy - size / 2),
-                                             snap(cx + size / 2), snap(cy + size / 2)))
+                self.cut(cut, db.Box(snap(cx - size / 2), snap(cy - size / 2),
+                                     snap(cx + size / 2), snap(cy + size / 2)))
+
+    def cut(self, name, box):
+        # a cut closer than its spacing to one already placed lands on the same merged
+        # metal of the same net, so it is dropped rather than merged into an illegal cut
+        space = snap(CUTS[name][1])
+        near = box.enlarged(space - 1, space - 1)
+        key = (box.center().x // 2000, box.center().y // 2000)
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                for other in self.grid.get((name, key[0] + dx, key[1] + dy), ()):
+                    if near.overlaps(other):
+                        return
+        self.grid.setdefault((name, key[0], key[1]), []).append(box)
+        self.cuts[name].append(box)
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, x, y))
@@ -122,8 +137,13 @@ def via34(c, x0, y0, x1, y1, pitch=None):
 
 
 def strap(c, net, x, y, up, width=0.26):
-    """M1 from (x, y) to the nearest bus of net in the given direction, with via1 inside it."""
+    """M1 from (x, y) to the nearest bus of net in the given direction, with via1 inside it.
+    In a bus of 1.6 um or more the strap stops at the middle, so that straps arriving from
+    the other side never come closer than the M1 spacing."""
     x0, y0, x1, y1 = c.find_bus(net, x, y, up)
+    if y1 - y0 >= 1.6:
+        mid = (y0 + y1) / 2
+        y0, y1 = (y0, mid - 0.08) if up else (mid + 0.08, y1)
     end = y1 - 0.02 if up else y0 + 0.02
     c.rect("m1", x - width / 2, y, x + width / 2, end)
     c.fill("via1", x - 0.075, y0 + 0.13, x + 0.075, y1 - 0.13, 0.32)
@@ -169,6 +189,28 @@ def tap_strip(c, x0, x1, yc, ptype):
     c.fill("mcon", x0 + 0.1, yc - 0.085, x1 - 0.1, yc + 0.085, 0.5)
     c.rect("m1", x0, yc - 0.2, x1, yc + 0.2)
     c.fill("via1", x0 + 0.2, yc - 0.075, x1 - 0.2, yc + 0.075, 1.0)
+
+
+def row_tap(c, x0, x1, y, reach, up):
+    """Substrate tap strip beside a row, joined on li alone so that the row's straps cross
+    it freely; its ends go to the nearest VSS bus on M1."""
+    c.rect("tap", x0, y, x1, y + 0.41)
+    c.rect("psdm", x0 - 0.13, y - 0.125, x1 + 0.13, y + 0.535)
+    c.fill("licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29, 0.5)
+    c.rect("li", -reach - 0.3, y + 0.12, reach + 0.3, y + 0.29)
+    for x in (-reach, reach):
+        c.rect("li", x - 0.3, y + 0.03, x + 0.3, y + 0.38)
+        c.fill("mcon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
+        c.rect("m1", x - 0.145, y + 0.06, x + 0.145, y + 0.35)
+        strap(c, "VSS", x, y + (0.35 if up else 0.06), up)
+
+
+def tap_column(c, x, y0, y1, net):
+    """N-well tap beside a pfet island, strapped up to its supply bus."""
+    c.rect("tap", x - 0.205, y0, x + 0.205, y1)
+    c.rect("nsdm", x - 0.33, y0 - 0.13, x + 0.33, y1 + 0.13)
+    my0, my1 = contact_column(c, x, y0, y1)
+    strap(c, net, x, my1, True)
 
 
 # transistors
@@ -222,7 +264,7 @@ def mos_row(c, x0, y0, w, l, islands, ptype=False, thick=False, outer_up=False):
     c.rect("npc", left - 0.1, bar_bottom - 0.02, right + 0.35, bar_top + 0.02)
     c.rect("psdm" if ptype else "nsdm", left - 0.13, y0 - 0.13, right + 0.13, y0 + w + 0.13)
     if thick:
-        c.rect("hvi", left - 0.6, bar_bottom - 0.3, right + 0.6, y0 + w + 0.6)
+        c.rect("hvi", left - 0.6, bar_bottom - 0.3, right + 0.6, y0 + w + 1.3)
     return left, right
 
 
@@ -243,7 +285,7 @@ def res_high_po(c, x, y0, length, bottom_net, top_net, up_top=True, down_bottom=
     c.rect("polyres", x - half, y0 + head, x + half, y1 - head)
     ends = []
     for hy0, net, up in ((y0, bottom_net, not down_bottom), (y1 - head, top_net, up_top)):
-        c.cuts["licon"].append(db.Box(snap(x - 0.095), snap(hy0 + 0.08), snap(x + 0.095), snap(hy0 + head - 0.08)))
+        c.cut("licon", db.Box(snap(x - 0.095), snap(hy0 + 0.08), snap(x + 0.095), snap(hy0 + head - 0.08)))
         c.rect("li", x - half, hy0, x + half, hy0 + head)
         c.fill("mcon", x - 0.085, hy0 + 0.1, x + 0.085, hy0 + head - 0.1, 0.5)
         c.rect("m1", x - 0.15, hy0 + 0.04, x + 0.15, hy0 + head - 0.04)
@@ -391,7 +433,8 @@ def draw_bank(c, y):
     c.rect("m3", active[0] - side / 2 - 0.14, y_dn, HALF - 1.0, y_dn + 1.6)
     via34(c, HALF - 5.0, y_dn, HALF - 1.0, y_dn + 1.6)
     c.rect("m4", HALF - 5.0, y_dn, SPINE[1], y_dn + 1.6)
-    c.rect("hvi", x_first - 2.0, ysw - 1.4, -x_first + 2.0, ysw + sw + 0.6)
+    c.rect("hvi", x_first - 2.0, ysw - 1.4, -x_first + 2.0, ysw + sw + 1.3)
+    row_tap(c, x_first - 1.0, -x_first + 1.0, ysw + sw + 0.5, -x_first + 3.4, False)
     res_implants(c, x_first - 0.6, yres, -x_first + 0.6, res_top)
     return yp + 0.5, y_dn
 
@@ -404,11 +447,11 @@ def draw_drivers(c, y):
     y_c = y_vss + 1.6 + 0.6
     y0 = y_c + bits * 1.0 + 0.8
     y_pull = y0 + w + 0.8
-    width = 2 * (row_width(1, DRIVER["l"]) / 2) * bits + (bits - 1) * 0.6 + 0.3
+    width = bits * (DRIVER["l"] + 0.17 + 0.12 + 0.29) + (bits - 1) * 0.6
     n0 = -2.0 - width
     p0 = 2.0
     side_bus(c, "VSS", y_vss, 1.6, x1=-1.0)
-    tap_strip(c, n0, -2.0, y_vss + 0.8, True)
+    tap_strip(c, n0, n0 + width, y_vss + 0.8, True)
     side_bus(c, "VDDC", y_vss, 1.6, x0=1.0)
     tap_strip(c, p0, p0 + width, y_vss + 0.8, False)
     for bit in range(bits):
@@ -509,8 +552,10 @@ def draw_bias(c, y):
         tap_strip(c, xs[0], xs[1], u1 + 0.8, False)
         mos_row(c, xs[0], y0, fw, fl, [("VSS", [("VSS", fix, 2)] * (FIXED_MOS["fingers"] // 2))],
                 ptype=True, thick=True, outer_up=True)
-        c.rect("nwell", xs[0] - 0.6, y0 - 0.5, xs[1] + 0.6, u1 + 1.4)
-        c.rect("hvi", xs[0] - 1.2, y0 - 1.0, xs[1] + 1.2, u1 + 2.0)
+        for x in (xs[0] - 1.0, xs[1] + 1.0):
+            tap_column(c, x, y0, y0 + fw, "VSS")
+        c.rect("nwell", xs[0] - 1.6, y0 - 0.5, xs[1] + 1.6, u1 + 1.4)
+        c.rect("hvi", xs[0] - 2.2, y0 - 1.0, xs[1] + 2.2, u1 + 2.0)
         nets = [(fix, "VDDB", FIXED_RES), (vg, "VSS", VARACTOR_RES), (gate, "VGB", GATE_RES)]
         for rx, (bottom, top, length) in zip(res_x, nets):
             res_high_po(c, sign * rx, y0, length, bottom, top)
@@ -593,6 +638,7 @@ def build():
     y_sp2 = y_sn + 2.6
     c.bus("sp", -HALF, y_sp2, HALF, y_sp2 + 2.0)
     mos_row(c, -width / 2, y0, sw, sl, [("tail", pattern)])
+    row_tap(c, -width / 2, width / 2, y0 + sw + 0.5, HALF - 2.0, False)
     for i in range(-4, 5):
         x = i * width / 9.5
         if abs(abs(x) - 15.0) > 3.0:
@@ -624,6 +670,7 @@ def build():
     side_bus(c, "VSS", y_vss, 1.6)
     tap_strip(c, -HALF + 2, HALF - 2, y_vss + 0.8, True)
     c.label("m2", "VSS", -HALF, y_vss + 0.8)
+    row_tap(c, -width / 2, width / 2, y0 + cw + 0.5, HALF - 2.0, True)
 
     # bias band and capacitors
     y_bias = y_vss + 1.6 + 1.0
