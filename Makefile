@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/nipox.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup rtl cases demo test pytest signoff pending settle pushing crossings mismatch clean
+.PHONY: all setup rtl layout cases demo test pytest signoff pending settle pushing crossings mismatch clean
 
 all: rtl
 
@@ -20,6 +20,15 @@ build/rtl/nipox_ctrl.vvp: rtl/nipox_ctrl.sv
 build/rtl/nipox_ctrl.json: rtl/nipox_ctrl.sv
 	mkdir -p $(@D)
 	yosys -q -p "read_slang $<; synth -top nipox_ctrl; write_json $@"
+
+layout: build/gds/nipox_osc.gds doc/nipox_osc.png
+
+build/gds/nipox_osc.gds: layout/nipox_osc.py
+	mkdir -p $(@D)
+	$${PYTHON_EXE:-python3} layout/nipox_osc.py $@
+
+doc/nipox_osc.png: build/gds/nipox_osc.gds layout/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py $< $@
 
 cases:
 	$(PYTHON) tests/cases/make_tables.py

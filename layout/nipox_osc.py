@@ -303,12 +303,23 @@ def res_implants(c, x0, y0, x1, y1):
 
 # mim capacitors
 
-def mim(c, x0, y0, side, via_pitch=1.2):
-    """cap_mim_m3_1 with its lower left capm corner at (x0, y0); returns the M3 plate box."""
+def mim(c, x0, y0, side, via_pitch=1.2, strap=None):
+    """cap_mim_m3_1 with its lower left capm corner at (x0, y0); returns the M3 plate box.
+    With strap set, the M4 over capm is cut into straps of that pitch, joined by a bar
+    above the plate, since Magic counts M4 over capm as coupling to the bottom plate."""
     c.rect("capm", x0, y0, x0 + side, y0 + side)
     c.rect("m3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
-    c.rect("m4", x0, y0, x0 + side, y0 + side)
-    c.fill("via3", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2, via_pitch)
+    if strap is None:
+        c.rect("m4", x0, y0, x0 + side, y0 + side)
+        c.fill("via3", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2, via_pitch)
+    else:
+        count = int((side - 0.8) / strap) + 1
+        first = x0 + (side - (count - 1) * strap) / 2
+        for i in range(count):
+            x = first + i * strap
+            c.rect("m4", x - 0.4, y0, x + 0.4, y0 + side + 1.5)
+            c.fill("via3", x - 0.2, y0 + 0.2, x + 0.2, y0 + side - 0.2, via_pitch)
+        c.rect("m4", x0, y0 + side + 0.5, x0 + side, y0 + side + 1.5)
     return (x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
 
 
@@ -572,31 +583,34 @@ def draw_bias(c, y):
 
 
 def draw_caps(c, y, risers):
-    """Mirrored capacitor blocks, one M4 top plate region a side (DP left, DN right)."""
+    """Mirrored capacitor blocks, top plates joined on M4 (DP left, DN right)."""
     y0 = y + 3.0
     top = y0 + FEEDBACK_CAP + 2.5 + OUTPUT_CAP
     inner = 1.5
     fixed_in = inner + max(OUTPUT_CAP, FEEDBACK_CAP + 2.5 + COUPLING_CAP) + 2.5
+    comb = fixed_in - 1.25
     for sign in (-1, 1):
         p = sign < 0
 
         def place(x_in, ybase, size):
             x0 = sign * x_in if sign > 0 else -x_in - size
-            return mim(c, x0, ybase, size)
+            plate = mim(c, x0, ybase, size, 0.8, 6.0)
+            a, b = sorted((sign * comb, sign * (x_in + size)))
+            c.rect("m4", a - 0.75, ybase + size + 0.5, b, ybase + size + 1.5)
+            return plate
 
         place(fixed_in, y0, FIXED_CAP)
         out = place(inner, y0 + FEEDBACK_CAP + 2.5, OUTPUT_CAP)
         place(inner, y0, FEEDBACK_CAP)
         place(inner + FEEDBACK_CAP + 2.5, y0, COUPLING_CAP)
-        a, b = sorted((sign * inner, sign * (fixed_in + FIXED_CAP)))
-        c.rect("m4", a, y0, b, top)
+        c.rect("m4", sign * comb - 0.75, y0, sign * comb + 0.75, top + 1.5)
         xo = (out[0] + out[2]) / 2
-        c.rect("m3", xo - 1.0, out[3] - 0.1, xo + 1.0, out[3] + 1.5)
-        c.label("m3", "XP" if p else "XN", xo, out[3] + 1.0)
+        c.rect("m3", xo - 1.0, out[3] - 0.1, xo + 1.0, out[3] + 2.5)
+        c.label("m3", "XP" if p else "XN", xo, out[3] + 2.0)
         for net, x, y_from in risers:
             if (x < 0) == p:
                 riser(c, net, x, y_from, y0 - 0.1, 1.0)
-    return top + 2.0
+    return y0 + FIXED_CAP + 1.5, top + 4.0
 
 
 def build():
@@ -680,13 +694,13 @@ def build():
         risers.append(("fixp" if sign < 0 else "fixn", sign * 60.0, y_bias))
         risers.append(("vgp" if sign < 0 else "vgn", sign * 31.5, y_bias))
         risers.append(("gn" if sign < 0 else "gp", sign * 15.0, y_gn))
-    top = draw_caps(c, y, risers)
+    spine_top, top = draw_caps(c, y, risers)
 
     # drain spines and supply risers in the margins
     for sign, net in ((-1, "DP"), (1, "DN")):
         xa, xb = sorted((sign * SPINE[0], sign * SPINE[1]))
-        c.rect("m4", xa, 0.0, xb, top - 2.0)
-        c.label("m4", net, (xa + xb) / 2, top - 4.0)
+        c.rect("m4", xa, 0.0, xb, spine_top)
+        c.label("m4", net, (xa + xb) / 2, spine_top - 1.0)
     for net, (xa, xb) in (("VSS", VSS_RISER), ("VDDC", VDDC_RISER)):
         for sign in (-1, 1):
             lo, hi = sorted((sign * xa, sign * xb))
