@@ -451,3 +451,118 @@ VDDB instead (a scratch copy of the netlist, 60 ns bursts at code 17 at tt with 
 it. The rest follows the amplitude, which scales with VDDC and moves the mean of the
 nonlinear capacitances on the drains and the switch gates. The 0.05 MHz/mV target on VDDC
 is missed.
+
+Floorplan of the drawn oscillator core
+--------------------------------------
+
+nipox_osc is drawn by ``layout/nipox_osc.py`` as one flat cell of 218 by 287.06 um, mirror
+symmetric about a vertical centre line, with the P half of every pair on the left. The rows
+are placed from the bottom up in this order:
+
+- the bank, 31 units and a dummy unit at each end in one row, with the bits in
+  common-centroid order about the bit-0 unit at the centre, the gate buses G0 to G4 below
+  and the pull buses above the resistors;
+- the five bank drivers, nfets left and pfets right of the centre;
+- the footer taper, nfets at the centre and pfets split into mirrored halves outside them;
+- the footer, one row of 400 fingers between its gate bus and the tail bus;
+- the switch pair, one row of two-finger units that alternate between M1P and M1N;
+- the cascodes, two rows of islands of five two-finger units that alternate between M2P
+  and M2N, each row with its own VCAS, source and drain buses;
+- the bias band, with the varactors interleaved at the centre, the fixed and centring
+  thick pfets outside them in one n-well on VSS, and the varactor and gate resistors at
+  the ends;
+- the capacitors, CF, CCV and CO side by side on each side, with their top plates strapped
+  on M4 up to a 6 um bar that runs out to the margin.
+
+DP and DN run up the left and right margins as 5 um M4 spines, which every drain bus, the
+bank and the capacitor bars join. VSS and VDDC rise on M3 beside them and tie every
+horizontal supply bus. The device sizes are named constants at the top of the script, so
+a change of a finger count moves the rows without further edits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - DP, DN
+     - M4
+     - top of the left and right spines
+   * - XP, XN
+     - M3
+     - tab above each output capacitor
+   * - VSS, VDDC, VDDB, VGB, VCAS, VTUNE, CORE_ON
+     - M2
+     - left end or centre of their buses
+   * - C0 to C4, G0 to G4
+     - M2
+     - left end of their buses
+
+Cascode row too wide for the core
+---------------------------------
+
+At 200 fingers a side the cascodes would make a single row about 367 um wide, against
+196 um for the footer. They are now drawn as two equal rows. In the first attempt the
+second row's VCAS bus had no connection to the first, and
+``signoff extract signoff/nipox_osc.toml nipox_osc`` reported 35 nfet_g5v0d10v5 groups in
+the layout against 33 in the schematic, with one net holding only the gates of two groups.
+Six M3 risers now join the VCAS buses of the two rows.
+
+Drain wiring capacitance unequal between DP and DN
+--------------------------------------------------
+
+The first extraction with two cascode rows gave 654 fF of wiring capacitance on DP and
+708 fF on DN (every capacitor on the net in the netlist of
+``signoff extract signoff/nipox_osc.toml nipox_osc``), because both DN buses sat next to
+a VSS bus. The order of the drain buses now swaps from one row to the next, which gives
+671 fF on DP and 692 fF on DN, and 665 and 686 fF in the final floorplan. The remaining
+21 fF comes from the bank, where DN is the M3 bottom plate of every lower unit capacitor
+and DP the top plate of every upper one. Connecting the lower capacitor with its top plate
+on DN in the schematic would remove this difference.
+
+Tank resonance lower on the extracted cell
+------------------------------------------
+
+The bench bank_osc holds the core off and finds the tank resonance at every code. At tt
+it gives the figures below (``signoff sim signoff/nipox_osc.toml bank_osc --corner tt
+--samples 0``, with ``--schematic`` for the first row).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Code 0
+     - Code 31
+     - Smallest step
+     - Largest step
+   * - schematic
+     - 3.0110 GHz
+     - 2.6993 GHz
+     - 8.72 MHz
+     - 11.63 MHz
+   * - extracted
+     - 2.4996 GHz
+     - 2.3232 GHz
+     - 5.23 MHz
+     - 6.21 MHz
+
+The extracted cell resonates 17 % lower at code 0 and 14 % lower at code 31. Against the
+4 nH differential inductance of the tank coil alone, this is about 0.32 pF more across the
+tank, or about 0.63 pF a side, as much as the whole fixed capacitance. Magic reports
+4.02 pF of wiring capacitance in the cell (the figure nipox_osc.wiring_fF of
+``signoff run signoff/nipox_osc.toml``), with about 665 fF on each drain. Its largest
+parts on DP are listed here, and DN has the same within 21 fF. The sources named are
+estimates from the geometry and the coefficients of the kit's Magic technology file.
+
+- 190 fF to sp, from the local interconnect and M1 columns of the cascode fingers, which
+  sit 0.57 um apart;
+- 173 fF to VSS, mostly from the area and fringe of the M2 drain buses and the M4 spine;
+- 83 fF to VCAS, from the local interconnect beside the cascode gates;
+- 74 fF to DN, from the DN straps that cross the DP bus and from the two buses side by side.
+
+The cascode sources add 144 fF between sp and sn and about 97 fF from each to the tail.
+In the differential mode the couplings between the halves count twice. Most of this
+capacitance sits in and beside the fingers of the 2 mm of cascode and the 600 um of
+switch, so it follows the size of those devices more than the routing. The centring
+device can only add capacitance, so the frequency plan must be redone on the extracted
+cell before signoff/nipox.toml takes the layout.

@@ -4,23 +4,22 @@ import sys
 
 import klayout.db as db
 
-# device groups, per side unless noted
-SWITCH = dict(w=5.0, l=0.15, fingers=80)  # m1, 400 um a side
-CASCODE = dict(w=10.0, l=0.5, fingers=100, island=5)  # m2, islands of five two-finger units
+# device sizes, fingers per side unless noted
+SWITCH = dict(w=5.0, l=0.15, fingers=120)  # m1
+CASCODE = dict(w=10.0, l=0.5, fingers=200, island=5, rows=2)  # m2, islands of five two-finger units
 FOOTER = dict(w=5.0, l=0.15, fingers=400)  # whole footer, one row
 TAPER = dict(w=5.0, l=0.15, n1=2, p1=4, n2=16, p2=32)  # half of each taper stage a side
 VARACTOR = dict(w=5.0, l=2.0, fingers=8)
-FIXED_MOS = dict(w=20.0, l=3.75, fingers=6)
+FIXED_MOS = dict(w=20.0, l=3.75, fingers=3)
+CENTRE_MOS = dict(w=10.0, l=2.5, fingers=1)
 DRIVER = dict(w=1.0, l=0.15)
 FEEDBACK_CAP = 24.0  # cf
 COUPLING_CAP = 7.0  # ccv
-FIXED_CAP = 66.0  # cfix
 OUTPUT_CAP = 42.0  # co
 GATE_RES = 1.5
-VARACTOR_RES = 20.0
-FIXED_RES = 4.0
+VARACTOR_RES = 5.0
 RES_W = 0.35
-BANK = dict(cap=3.6, switch_w=7.0, switch_l=0.5, pull_l=40.0, bits=5, end_dummies=1)
+BANK = dict(cap=3.0, switch_w=7.0, switch_l=0.5, pull_l=40.0, bits=5, end_dummies=1)
 
 LAYERS = dict(
     nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
@@ -303,30 +302,25 @@ def res_implants(c, x0, y0, x1, y1):
 
 # mim capacitors
 
-def mim(c, x0, y0, side, via_pitch=1.2, strap=None):
+def mim(c, x0, y0, side, via_pitch=1.2, strap=None, reach=None):
     """cap_mim_m3_1 with its lower left capm corner at (x0, y0); returns the M3 plate box.
-    With strap set, the M4 over capm is cut into straps of that pitch, joined by a bar
-    above the plate, since Magic counts M4 over capm as coupling to the bottom plate."""
+    With strap set, the M4 over capm is cut into straps of that pitch that run up to reach,
+    since Magic counts M4 over capm as coupling to the bottom plate."""
     c.rect("capm", x0, y0, x0 + side, y0 + side)
     c.rect("m3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
     if strap is None:
         c.rect("m4", x0, y0, x0 + side, y0 + side)
         c.fill("via3", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2, via_pitch)
     else:
+        top = reach or y0 + side + 1.5
         count = int((side - 0.8) / strap) + 1
         first = x0 + (side - (count - 1) * strap) / 2
         for i in range(count):
             x = first + i * strap
-            c.rect("m4", x - 0.4, y0, x + 0.4, y0 + side + 1.5)
+            c.rect("m4", x - 0.4, y0, x + 0.4, top)
             c.fill("via3", x - 0.2, y0 + 0.2, x + 0.2, y0 + side - 0.2, via_pitch)
-        c.rect("m4", x0, y0 + side + 0.5, x0 + side, y0 + side + 1.5)
+        c.rect("m4", x0, top - 1.0, x0 + side, top)
     return (x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
-
-
-def pair(net):
-    pairs = {"gp": "gn", "gn": "gp", "vgp": "vgn", "vgn": "vgp", "fixp": "fixn", "fixn": "fixp",
-             "XP": "XN", "XN": "XP", "DP": "DN", "DN": "DP"}
-    return pairs.get(net, net)
 
 
 HALF = 98.0  # core half width
@@ -447,7 +441,7 @@ def draw_bank(c, y):
     c.rect("hvi", x_first - 2.0, ysw - 1.4, -x_first + 2.0, ysw + sw + 1.3)
     row_tap(c, x_first - 1.0, -x_first + 1.0, ysw + sw + 0.5, -x_first + 3.4, False)
     res_implants(c, x_first - 0.6, yres, -x_first + 0.6, res_top)
-    return yp + 0.5, y_dn
+    return yp + 0.5
 
 
 def draw_drivers(c, y):
@@ -477,7 +471,7 @@ def draw_drivers(c, y):
     top = y_pull + bits * 1.0
     for bit in range(bits):
         x = n0 - 3.0 - 1.6 * bit
-        riser(c, f"pull{bit}", x, y_vss - 8.0, top - 0.4 + 0.0 * bit, 0.8)
+        riser(c, f"pull{bit}", x, y_vss - 8.0, top - 0.4, 0.8)
     return top
 
 
@@ -519,25 +513,31 @@ def draw_taper(c, y):
     return y_fg + 0.8, wn
 
 
+def finger_units(mid, gate, fingers):
+    return [(mid, gate, 2)] * (fingers // 2) + [(mid, gate, 1)] * (fingers % 2)
+
+
 def draw_bias(c, y):
-    """Fixed mos capacitors outside, varactors at the centre, bias resistors at the ends.
-    Gate buses below, supply buses above."""
+    """Varactors at the centre, then the fixed and centring mos capacitors with their
+    gates on the drain, bias resistors at the ends. Gate buses below, supply buses above."""
     fw, fl = FIXED_MOS["w"], FIXED_MOS["l"]
+    cw, cl = CENTRE_MOS["w"], CENTRE_MOS["l"]
     vw, vl = VARACTOR["w"], VARACTOR["l"]
     levels = {}
-    for i, name in enumerate(("VDDC", "gate", "vgn", "vgp", "fix")):
+    for i, name in enumerate(("VDDC", "gate", "vgn", "vgp", "drain")):
         levels[name] = y + i * 1.1
-    y0 = levels["fix"] + 0.6 + 1.3
+    y0 = levels["drain"] + 0.6 + 1.3
     var_units = []
     for i in range(VARACTOR["fingers"] // 2):
         var_units += [("VTUNE", "vgp", 2), ("VTUNE", "vgn", 2)]
     wv = row_width(len(var_units), vl)
-    wf = row_width(FIXED_MOS["fingers"] // 2, fl, True)
     fix_in = wv / 2 + 5.0
-    fix_out = fix_in + wf
-    res_x = [fix_out + 3.0, fix_out + 4.0, fix_out + 5.0]
-    res_top = y0 + 2 * 2.16 + max(GATE_RES, VARACTOR_RES, FIXED_RES)
-    u1 = max(y0 + fw + 1.3, res_top + 1.0)
+    fix_out = fix_in + row_width(FIXED_MOS["fingers"] / 2, fl, True)
+    centre_in = fix_out + 2.0
+    centre_out = centre_in + row_width(CENTRE_MOS["fingers"] / 2, cl, True)
+    res_x = [centre_out + 3.0, centre_out + 4.0]
+    res_top = y0 + 2 * 2.16 + max(GATE_RES, VARACTOR_RES)
+    u1 = max(y0 + max(fw, cw) + 1.3, res_top + 1.0)
     u2 = u1 + 1.6 + 0.6
     u3 = u2 + 1.0
 
@@ -547,27 +547,39 @@ def draw_bias(c, y):
     c.label("m2", "VDDB", -HALF + 0.5, u3 + 0.3)
     for sign in (-1, 1):
         p = sign < 0
-        xs = sorted((sign * fix_in, sign * fix_out))
-        fix = "fixp" if p else "fixn"
+        drain = "DP" if p else "DN"
         vg = "vgp" if p else "vgn"
         gate = "gn" if p else "gp"
         far = sign * (res_x[-1] + 2.0)
-        lo, hi = sorted((sign * (fix_in - 1.0), sign * 70.0))
-        c.bus(fix, lo, levels["fix"], hi, levels["fix"] + 0.6)
+
+        lo, hi = sorted((sign * (fix_in - 1.0), sign * SPINE[1]))
+        c.bus(drain, lo, levels["drain"], hi, levels["drain"] + 0.6)
+        xa, xb = sorted((sign * SPINE[0], sign * SPINE[1]))
+        via23(c, xa, levels["drain"], xb, levels["drain"] + 0.6)
+        via34(c, xa, levels["drain"], xb, levels["drain"] + 0.6)
         lo, hi = sorted((-sign * (wv / 2 + 0.5), far))
         c.bus(vg, lo, levels[vg], hi, levels[vg] + 0.6)
         lo, hi = sorted((sign * 13.5, far))
         c.bus(gate, lo, levels["gate"], hi, levels["gate"] + 0.6)
         lo, hi = sorted((sign * (fix_in - 2.0), sign * (HALF + SIDE)))
         c.bus("VSS", lo, u1, hi, u1 + 1.6)
-        tap_strip(c, xs[0], xs[1], u1 + 0.8, False)
-        mos_row(c, xs[0], y0, fw, fl, [("VSS", [("VSS", fix, 2)] * (FIXED_MOS["fingers"] // 2))],
-                ptype=True, thick=True, outer_up=True)
-        for x in (xs[0] - 1.0, xs[1] + 1.0):
-            tap_column(c, x, y0, y0 + fw, "VSS")
-        c.rect("nwell", xs[0] - 1.6, y0 - 0.5, xs[1] + 1.6, u1 + 1.4)
-        c.rect("hvi", xs[0] - 2.2, y0 - 1.0, xs[1] + 2.2, u1 + 2.0)
-        nets = [(fix, "VDDB", FIXED_RES), (vg, "VSS", VARACTOR_RES), (gate, "VGB", GATE_RES)]
+
+        # fixed and centring capacitors share one well on VSS
+        edges = []
+        for x_in, x_out, size, units in (
+                (fix_in, fix_out, FIXED_MOS, finger_units("VSS", drain, FIXED_MOS["fingers"])),
+                (centre_in, centre_out, CENTRE_MOS, finger_units("VSS", drain, CENTRE_MOS["fingers"]))):
+            xs = sorted((sign * x_in, sign * x_out))
+            mos_row(c, xs[0], y0, size["w"], size["l"], [("VSS", units)], ptype=True, thick=True, outer_up=True)
+            edges += xs
+        well = (min(edges), max(edges))
+        tap_strip(c, well[0], well[1], u1 + 0.8, False)
+        for x in (sign * (fix_in - 1.0), sign * (fix_out + 1.0), sign * (centre_out + 1.0)):
+            tap_column(c, x, y0, y0 + min(fw, cw), "VSS")
+        c.rect("nwell", well[0] - 1.6, y0 - 0.5, well[1] + 1.6, u1 + 1.4)
+        c.rect("hvi", well[0] - 2.2, y0 - 1.0, well[1] + 2.2, u1 + 2.0)
+
+        nets = [(vg, "VSS", VARACTOR_RES), (gate, "VGB", GATE_RES)]
         for rx, (bottom, top, length) in zip(res_x, nets):
             res_high_po(c, sign * rx, y0, length, bottom, top)
         a, b = sorted((sign * (res_x[0] - 0.2), sign * (res_x[-1] + 0.2)))
@@ -583,39 +595,35 @@ def draw_bias(c, y):
 
 
 def draw_caps(c, y, risers):
-    """Mirrored capacitor blocks, top plates joined on M4 (DP left, DN right)."""
+    """CF, CCV and CO side by side on each side, top plates strapped on M4 up to one wide
+    bar (DP left, DN right) that runs out to the drain spine."""
     y0 = y + 3.0
-    top = y0 + FEEDBACK_CAP + 2.5 + OUTPUT_CAP
     inner = 1.5
-    fixed_in = inner + max(OUTPUT_CAP, FEEDBACK_CAP + 2.5 + COUPLING_CAP) + 2.5
-    comb = fixed_in - 1.25
+    places = [(inner, FEEDBACK_CAP), (inner + FEEDBACK_CAP + 2.5, COUPLING_CAP),
+              (inner + FEEDBACK_CAP + COUPLING_CAP + 5.0, OUTPUT_CAP)]
+    y_bar = y0 + max(size for _, size in places) + 0.5
+    bar_top = y_bar + 6.0
     for sign in (-1, 1):
         p = sign < 0
-
-        def place(x_in, ybase, size):
+        plates = []
+        for x_in, size in places:
             x0 = sign * x_in if sign > 0 else -x_in - size
-            plate = mim(c, x0, ybase, size, 0.8, 6.0)
-            a, b = sorted((sign * comb, sign * (x_in + size)))
-            c.rect("m4", a - 0.75, ybase + size + 0.5, b, ybase + size + 1.5)
-            return plate
-
-        place(fixed_in, y0, FIXED_CAP)
-        out = place(inner, y0 + FEEDBACK_CAP + 2.5, OUTPUT_CAP)
-        place(inner, y0, FEEDBACK_CAP)
-        place(inner + FEEDBACK_CAP + 2.5, y0, COUPLING_CAP)
-        c.rect("m4", sign * comb - 0.75, y0, sign * comb + 0.75, top + 1.5)
+            plates.append(mim(c, x0, y0, size, 0.8, 6.0, y_bar + 1.0))
+        a, b = sorted((sign * inner, sign * SPINE[1]))
+        c.rect("m4", a, y_bar, b, bar_top)
+        out = plates[-1]
         xo = (out[0] + out[2]) / 2
-        c.rect("m3", xo - 1.0, out[3] - 0.1, xo + 1.0, out[3] + 2.5)
-        c.label("m3", "XP" if p else "XN", xo, out[3] + 2.0)
+        c.rect("m3", xo - 1.0, out[3] - 0.1, xo + 1.0, bar_top + 2.5)
+        c.label("m3", "XP" if p else "XN", xo, bar_top + 2.0)
         for net, x, y_from in risers:
             if (x < 0) == p:
                 riser(c, net, x, y_from, y0 - 0.1, 1.0)
-    return y0 + FIXED_CAP + 1.5, top + 4.0
+    return bar_top
 
 
 def build():
     c = Canvas()
-    y, y_bank_dn = draw_bank(c, 0.0)
+    y = draw_bank(c, 0.0)
     y = draw_drivers(c, y + 2.5)
     y, taper_width = draw_taper(c, y + 2.0)
 
@@ -653,48 +661,68 @@ def build():
     c.bus("sp", -HALF, y_sp2, HALF, y_sp2 + 2.0)
     mos_row(c, -width / 2, y0, sw, sl, [("tail", pattern)])
     row_tap(c, -width / 2, width / 2, y0 + sw + 0.5, HALF - 2.0, False)
-    for i in range(-4, 5):
-        x = i * width / 9.5
-        if abs(abs(x) - 15.0) > 3.0:
-            riser(c, "sp", x, y_sp1, y_sp2 + 2.0, 1.2)
-    y_vcas = y_sp2 + 2.6
-    c.bus("VCAS", -HALF, y_vcas, HALF, y_vcas + 1.0)
-    c.label("m2", "VCAS", -HALF + 0.5, y_vcas + 0.5)
+    switch_width = width
+    y = y_sp2 + 2.6
 
-    # cascodes, islands of five units alternating between the sides
+    # cascodes, rows of islands of five units alternating between the sides
     cw, cl = CASCODE["w"], CASCODE["l"]
-    y0 = y_vcas + 1.0 + 1.0
-    units = CASCODE["fingers"] // 2
+    units = CASCODE["fingers"] // CASCODE["rows"] // 2
     islands = []
     for i in range(math.ceil(units / CASCODE["island"])):
         size = min(CASCODE["island"], units - i * CASCODE["island"])
         islands.append(("sp", [("DP", "VCAS", 2)] * size))
         islands.append(("sn", [("DN", "VCAS", 2)] * size))
     width = row_width(units * 2, cl, True, len(islands))
-    y_dp = y0 + cw + 0.8
-    c.bus("DP", -SPINE[1], y_dp, HALF, y_dp + 4.0)
-    y_dn = y_dp + 4.6
-    c.bus("DN", -HALF, y_dn, SPINE[1], y_dn + 4.0)
-    mos_row(c, -width / 2, y0, cw, cl, islands, thick=True)
-    for sign, y_bus in ((-1, y_dp), (1, y_dn)):
-        xa, xb = sorted((sign * SPINE[0], sign * SPINE[1]))
-        via23(c, xa, y_bus, xb, y_bus + 4.0)
-        via34(c, xa, y_bus, xb, y_bus + 4.0)
-    y_vss = y_dn + 4.6
-    side_bus(c, "VSS", y_vss, 1.6)
-    tap_strip(c, -HALF + 2, HALF - 2, y_vss + 0.8, True)
-    c.label("m2", "VSS", -HALF, y_vss + 0.8)
-    row_tap(c, -width / 2, width / 2, y0 + cw + 0.5, HALF - 2.0, True)
+    for row in range(CASCODE["rows"]):
+        if row:
+            c.bus("sn", -HALF, y, HALF, y + 2.0)
+            c.bus("sp", -HALF, y + 2.6, HALF, y + 4.6)
+            y += 5.2
+        c.bus("VCAS", -HALF, y, HALF, y + 1.0)
+        if not row:
+            c.label("m2", "VCAS", -HALF + 0.5, y + 0.5)
+        y0 = y + 1.0 + 1.0
+        # drain buses swap order from row to row, so each drain sits next to VSS once
+        y_low = y0 + cw + 0.8
+        y_dp, y_dn = (y_low + 4.6, y_low) if row % 2 else (y_low, y_low + 4.6)
+        c.bus("DP", -SPINE[1], y_dp, HALF, y_dp + 4.0)
+        c.bus("DN", -HALF, y_dn, SPINE[1], y_dn + 4.0)
+        mos_row(c, -width / 2, y0, cw, cl, islands, thick=True)
+        for sign, y_bus in ((-1, y_dp), (1, y_dn)):
+            xa, xb = sorted((sign * SPINE[0], sign * SPINE[1]))
+            via23(c, xa, y_bus, xb, y_bus + 4.0)
+            via34(c, xa, y_bus, xb, y_bus + 4.0)
+        y_vss = y_low + 9.2
+        side_bus(c, "VSS", y_vss, 1.6)
+        tap_strip(c, -HALF + 2, HALF - 2, y_vss + 0.8, True)
+        if not row:
+            c.label("m2", "VSS", -HALF, y_vss + 0.8)
+        row_tap(c, -width / 2, width / 2, y0 + cw + 0.5, HALF - 2.0, True)
+        y = y_vss + 1.6 + 0.6
+    y_vcas_top = c.find_bus("VCAS", 0.0, y, False)[3]
+    y_sp_top = c.find_bus("sp", 0.0, y, False)[3]
+    y_sn_top = c.find_bus("sn", 0.0, y, False)[3]
+
+    # source risers clear of the switch gate risers
+    step = switch_width / 9.5
+    for i in range(-4, 5):
+        if abs(abs(i * step) - 15.0) > 3.0:
+            riser(c, "sp", i * step, y_sp1, y_sp_top, 1.2)
+        x = (i + 0.5) * step
+        if abs(abs(x) - 15.0) > 3.0 and i < 4:
+            riser(c, "sn", x, y_sn, y_sn_top, 1.2)
+    for x in (0.75 * step, 50.0, 80.0):
+        for sign in (-1, 1):
+            riser(c, "VCAS", sign * x, y_sp2 + 2.6, y_vcas_top, 1.0)
 
     # bias band and capacitors
-    y_bias = y_vss + 1.6 + 1.0
+    y_bias = y + 0.4
     y = draw_bias(c, y_bias)
     risers = []
     for sign in (-1, 1):
-        risers.append(("fixp" if sign < 0 else "fixn", sign * 60.0, y_bias))
         risers.append(("vgp" if sign < 0 else "vgn", sign * 31.5, y_bias))
         risers.append(("gn" if sign < 0 else "gp", sign * 15.0, y_gn))
-    spine_top, top = draw_caps(c, y, risers)
+    spine_top = draw_caps(c, y, risers)
 
     # drain spines and supply risers in the margins
     for sign, net in ((-1, "DP"), (1, "DN")):

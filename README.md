@@ -101,7 +101,8 @@ pending list in `signoff/pending`, which `make test` prints before the run.
 | circuits/ | one SPICE subcircuit a block, and the top level `nipox.spice` |
 | rtl/ | the control logic in SystemVerilog |
 | benches/ | ngspice decks and the command benches |
+| layout/ | the klayout.db script that draws nipox_osc, and the script that renders its picture |
 | nipox/ | the production trim procedure and the waveform measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the pytest suite and its cases |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the picture of the nipox_osc layout |
