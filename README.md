@@ -24,8 +24,9 @@ bias. Enable switches only the footer and the cascode gate, so a burst starts fr
 
 ## Results
 
-All figures are from the transistor schematic with estimated wire loads; nipox_osc is not
-drawn or extracted yet. They come from `signoff run signoff/nipox.toml` on the sources in this
+All figures are from the transistor schematic with estimated wire loads. nipox_osc is
+drawn and passes its own configuration, signoff/nipox_osc.toml, but these figures do not
+use its extraction yet. They come from `signoff run signoff/nipox.toml` on the sources in this
 repository, which `make test` runs, and each can be made alone with
 `signoff sim signoff/nipox.toml BENCH --corner CORNER`. Stress is the worst over codes 0 and 31
 and VDDB 1.62 and 1.98 V at VDDC 1.26 V, and the column names where it occurs.
