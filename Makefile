@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/nipox.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup rtl layout cases demo test pytest signoff pending settle pushing crossings mismatch clean
+.PHONY: all setup rtl layout extract cases demo test pytest signoff pending settle pushing crossings mismatch clean
 
 all: rtl
 
@@ -26,6 +26,13 @@ layout: build/gds/nipox_osc.gds doc/nipox_osc.png
 build/gds/nipox_osc.gds: layout/nipox_osc.py
 	mkdir -p $(@D)
 	$${PYTHON_EXE:-python3} layout/nipox_osc.py $@
+
+extract: build/pex/nipox_osc.spice
+
+build/pex/nipox_osc.spice: build/gds/nipox_osc.gds layout/merge_fingers.py circuits/nipox_osc.spice
+	mkdir -p $(@D)
+	signoff extract signoff/nipox_osc.toml nipox_osc
+	$(PYTHON) layout/merge_fingers.py build/extracted/nipox_osc.spice $@
 
 doc/nipox_osc.png: build/gds/nipox_osc.gds layout/picture.py
 	$${PYTHON_EXE:-python3} layout/picture.py $< $@

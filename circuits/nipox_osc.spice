@@ -42,11 +42,9 @@ xvarn VTUNE vgn VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 p
 xrvp vgp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, gate held at 0 v and back from the pumped shift within 10 ns
 xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ mirror of xrvp
 
-* corner-stable tank capacitance
-xfixp VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.63 pf of thick oxide with its gate on the drain, so no bias node is pumped; accumulated above 0.5 v
-xfixn VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
-xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff
-xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirror of xcentrep
+* centring; the drawn drain wiring is the corner-stable capacitance
+xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff
+xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of xcentrep
 
 * output capacitors
 xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pf, with the 4 nh output coil each drain sees about 90 ohm

@@ -566,3 +566,24 @@ capacitance sits in and beside the fingers of the 2 mm of cascode and the 600 um
 switch, so it follows the size of those devices more than the routing. The centring
 device can only add capacitance, so the frequency plan must be redone on the extracted
 cell before signoff/nipox.toml takes the layout.
+
+Frequency plan on the extracted core
+------------------------------------
+
+The drawn core adds about 0.63 pF of wiring a side, as much as the whole fixed capacitance
+(see the entry on the extraction shift above). A 60 ns burst at tt and code 0 with the
+extracted core in place of the schematic (the scratch bench of the entry on the frequency
+plan, with nipox_osc given its layout) ran at 2.2214 GHz against 2.5581 GHz on the
+schematic, so no code could reach 2.440 GHz. The three thick pfets of fixed capacitance
+are gone from the schematic and the layout, and the centring device is 1 um wide. The
+wiring, which extraction gives as fixed capacitors, is now the corner-stable part of the
+tank. The same bursts on the new extraction give 2.5311 GHz at code 0, 2.4447 GHz at
+code 15 and 2.3524 GHz at code 31 at tt, with 29.6 % drain efficiency at code 15, so a tt
+part lands at code 15 or 16.
+
+Magic writes each finger as its own transistor, and a burst ran seven times slower on
+that netlist (11 minutes against 1.5). layout/merge_fingers.py merges fingers that share
+model, size and nets into one device with m, averages their diffusion, and keeps every
+wiring capacitor. ``make extract`` writes that netlist, and signoff/nipox.toml names it
+as nipox_osc's extraction, which the sign-off run checks against the schematic and against
+Magic's capacitance. A burst on it takes about as long as on the schematic.

@@ -10,8 +10,7 @@ CASCODE = dict(w=10.0, l=0.5, fingers=200, island=5, rows=2)  # m2, islands of f
 FOOTER = dict(w=5.0, l=0.15, fingers=400)  # whole footer, one row
 TAPER = dict(w=5.0, l=0.15, n1=2, p1=4, n2=16, p2=32)  # half of each taper stage a side
 VARACTOR = dict(w=5.0, l=2.0, fingers=8)
-FIXED_MOS = dict(w=20.0, l=3.75, fingers=3)
-CENTRE_MOS = dict(w=10.0, l=2.5, fingers=1)
+CENTRE_MOS = dict(w=1.0, l=2.5, fingers=1)
 DRIVER = dict(w=1.0, l=0.15)
 FEEDBACK_CAP = 24.0  # cf
 COUPLING_CAP = 7.0  # ccv
@@ -518,9 +517,8 @@ def finger_units(mid, gate, fingers):
 
 
 def draw_bias(c, y):
-    """Varactors at the centre, then the fixed and centring mos capacitors with their
+    """Varactors at the centre, then the centring mos capacitors with their
     gates on the drain, bias resistors at the ends. Gate buses below, supply buses above."""
-    fw, fl = FIXED_MOS["w"], FIXED_MOS["l"]
     cw, cl = CENTRE_MOS["w"], CENTRE_MOS["l"]
     vw, vl = VARACTOR["w"], VARACTOR["l"]
     levels = {}
@@ -531,13 +529,11 @@ def draw_bias(c, y):
     for i in range(VARACTOR["fingers"] // 2):
         var_units += [("VTUNE", "vgp", 2), ("VTUNE", "vgn", 2)]
     wv = row_width(len(var_units), vl)
-    fix_in = wv / 2 + 5.0
-    fix_out = fix_in + row_width(FIXED_MOS["fingers"] / 2, fl, True)
-    centre_in = fix_out + 2.0
+    centre_in = wv / 2 + 5.0
     centre_out = centre_in + row_width(CENTRE_MOS["fingers"] / 2, cl, True)
     res_x = [centre_out + 3.0, centre_out + 4.0]
     res_top = y0 + 2 * 2.16 + max(GATE_RES, VARACTOR_RES)
-    u1 = max(y0 + max(fw, cw) + 1.3, res_top + 1.0)
+    u1 = max(y0 + cw + 1.3, res_top + 1.0)
     u2 = u1 + 1.6 + 0.6
     u3 = u2 + 1.0
 
@@ -552,7 +548,7 @@ def draw_bias(c, y):
         gate = "gn" if p else "gp"
         far = sign * (res_x[-1] + 2.0)
 
-        lo, hi = sorted((sign * (fix_in - 1.0), sign * SPINE[1]))
+        lo, hi = sorted((sign * (centre_in - 1.0), sign * SPINE[1]))
         c.bus(drain, lo, levels["drain"], hi, levels["drain"] + 0.6)
         xa, xb = sorted((sign * SPINE[0], sign * SPINE[1]))
         via23(c, xa, levels["drain"], xb, levels["drain"] + 0.6)
@@ -561,21 +557,16 @@ def draw_bias(c, y):
         c.bus(vg, lo, levels[vg], hi, levels[vg] + 0.6)
         lo, hi = sorted((sign * 13.5, far))
         c.bus(gate, lo, levels["gate"], hi, levels["gate"] + 0.6)
-        lo, hi = sorted((sign * (fix_in - 2.0), sign * (HALF + SIDE)))
+        lo, hi = sorted((sign * (centre_in - 2.0), sign * (HALF + SIDE)))
         c.bus("VSS", lo, u1, hi, u1 + 1.6)
 
-        # fixed and centring capacitors share one well on VSS
-        edges = []
-        for x_in, x_out, size, units in (
-                (fix_in, fix_out, FIXED_MOS, finger_units("VSS", drain, FIXED_MOS["fingers"])),
-                (centre_in, centre_out, CENTRE_MOS, finger_units("VSS", drain, CENTRE_MOS["fingers"]))):
-            xs = sorted((sign * x_in, sign * x_out))
-            mos_row(c, xs[0], y0, size["w"], size["l"], [("VSS", units)], ptype=True, thick=True, outer_up=True)
-            edges += xs
-        well = (min(edges), max(edges))
+        # centring capacitor in its own well on VSS
+        well = sorted((sign * centre_in, sign * centre_out))
+        units = finger_units("VSS", drain, CENTRE_MOS["fingers"])
+        mos_row(c, well[0], y0, cw, cl, [("VSS", units)], ptype=True, thick=True, outer_up=True)
         tap_strip(c, well[0], well[1], u1 + 0.8, False)
-        for x in (sign * (fix_in - 1.0), sign * (fix_out + 1.0), sign * (centre_out + 1.0)):
-            tap_column(c, x, y0, y0 + min(fw, cw), "VSS")
+        for x in (sign * (centre_in - 1.0), sign * (centre_out + 1.0)):
+            tap_column(c, x, y0, y0 + cw, "VSS")
         c.rect("nwell", well[0] - 1.6, y0 - 0.5, well[1] + 1.6, u1 + 1.4)
         c.rect("hvi", well[0] - 2.2, y0 - 1.0, well[1] + 2.2, u1 + 2.0)
 
