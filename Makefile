@@ -43,7 +43,7 @@ cases:
 demo: setup all
 	signoff sim $(CONFIG) trim --corner tt
 
-test: setup all pytest signoff
+test: setup all layout extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -51,6 +51,7 @@ pytest:
 signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/nipox_osc.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -60,20 +61,20 @@ pending:
 LOCKED := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 CROSSINGS := ss_cold_caplow,ss_hot_caplow,ff_hot_caphigh,tt_lv,tt_hv,ss_cold_hv,ss_hot_hv,ff_cold_hv,ff_cold_lv
 
-settle: setup
+settle: setup extract
 	mkdir -p build
 	signoff sim $(CONFIG) settle --corner $(LOCKED) -j 5 --out build/settle | tee build/settle.txt
 
-pushing: setup
+pushing: setup extract
 	mkdir -p build
 	signoff sim $(CONFIG) pushing --corner tt,ff_hot_lv -j 2 --out build/pushing | tee build/pushing.txt
 
-crossings: setup
+crossings: setup extract
 	mkdir -p build
 	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) -j 5 --out build/crossings/trim | tee build/crossings_trim.txt
 	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --at code=0,31 -j 5 --out build/crossings/startup | tee build/crossings_startup.txt
 
-mismatch: setup
+mismatch: setup extract
 	mkdir -p build
 	signoff sim benches/crossings.toml trim --corner tt,ss_hot --samples 5 -j 5 --out build/mismatch | tee build/mismatch.txt
 
