@@ -12,12 +12,12 @@ xmop OUT X_B VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.43
 xmon OUT X_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ static load only
 .ends nipox_shifter
 
-* bias rail near 1.40 V from vddb
+* bias rail near 1.49 V from vddb
 .subckt nipox_rail VDDB VSS IREF PGATE REFEN REF_OFF RAIL SENSE
 
 * reference
 xmvrsrc vref PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ the w/l of a feed unit, about 12 uA; long, so its current hardly follows vddb
-xrvref vref vref_d VSS sky130_fd_pr__res_high_po w=0.35 l=26 $ the drop rises with iref and offsets the falling diode voltage over temperature
+xrvref vref vref_d VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ the drop rises with iref and outweighs the falling diode voltage, so the hot corners get the higher rail
 xmvrdio vref_d vref_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ near weak inversion, tracks the pair threshold
 xcvref vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, filters the reference
 
@@ -33,12 +33,12 @@ xmpassoff gate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 xmrailoff RAIL REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ empties the rail in power-down
 
 * feedback and decoupling
-xrfb1 SENSE fb VSS sky130_fd_pr__res_high_po w=0.35 l=14 $ with xrfb2 and the line path sets the rail near 1.40 V
+xrfb1 SENSE fb VSS sky130_fd_pr__res_high_po w=0.35 l=12.5 $ with xrfb2 and the line path sets the rail near 1.49 V
 xrfb2 fb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 50 kohm in all, 25 uA
 xmline line REF_OFF VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ opens the line path in power-down
-xrline0 line line0 VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ about 6 uA from vddb into fb; cancels the reference's rise with vddb
-xrline1 line0 line1 VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ line path unit
-xrline2 line1 fb VSS sky130_fd_pr__res_high_po w=0.35 l=34 $ line path unit
+xrline0 line line0 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 10 uA from vddb into fb; cancels the reference's rise with vddb
+xrline1 line0 line1 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ line path unit
+xrline2 line1 fb VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ line path unit
 xcff SENSE fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cancels the pole of the divider and the pair's input
 xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 70 pF of thick oxide, carries the cascode turn-on and sets the dominant pole
 .ends nipox_rail
@@ -47,7 +47,7 @@ xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5
 .subckt nipox_cascode VSS RAIL CORE_BUF CORE_OFF VCAS
 
 * switch and its driver
-xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.5 V
+xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.6 V
 xmswup sw_gate CORE_BUF RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ vsg of 0.3 V or less while the core runs
 xmsw vtop sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ a few ohms with the full rail on its gate, so vcas follows within 1.5 ns at ss_cold
 

@@ -18,7 +18,7 @@ xp OUT IN VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * switch pair and cascodes
 xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ 600 um, a few ohms at full gate swing; shared diffusions
 xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ mirror of m1p
-xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 2 mm, because vcas from the 1.40 V rail leaves about 0.6 V of overdrive
+xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 2 mm, because vcas from the 1.49 V rail leaves about 0.7 V of overdrive
 xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ mirror of m2p
 
 * cross feedback and gate bias
@@ -28,7 +28,7 @@ xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ about 1.4 kohm, 40 tim
 xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ mirror of xrgp
 
 * footer and its taper
-xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=400 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2 mm, under 1 ohm, costs about 0.7 mw
+xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 3 mm, the tail stays near 20 mv at ss and 85 c; 2 mm cost 0.3 mw more
 xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 pf on the logic buffer
 xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width for equal edges
 xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of about four into the footer gate
@@ -45,8 +45,8 @@ xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ mirror of xrvp
 * corner-stable tank capacitance
 xfixp VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.63 pf of thick oxide with its gate on the drain, so no bias node is pumped; accumulated above 0.5 v
 xfixn VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=3.75 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ mirror of xfixp
-xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff
-xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ mirror of xcentrep
+xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff
+xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ mirror of xcentrep
 
 * output capacitors
 xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pf, with the 4 nh output coil each drain sees about 90 ohm

@@ -417,3 +417,112 @@ where ss_hot meets 2.440 GHz, was near 11 MHz (2.5049 to 2.2046 GHz over the 31 
 With plates of 3.0 um the bursts give 2.5581 GHz at code 0 and 2.3471 GHz at code 31 at
 tt, 2.4541 and 2.4475 GHz at codes 15 and 16 (6.6 MHz), and at ss_hot 2.5063 and
 2.2453 GHz at the ends and 2.4470 and 2.4387 GHz at codes 7 and 8 (8.4 MHz).
+
+Charge of the node between switch and cascode
+---------------------------------------------
+
+A burst at ss_hot and code 7 with the device currents saved (a scratch command bench on
+``nipox.sim.macro_deck``, 60 ns, figures over 40 to 60 ns, not kept) gave 8.31 dBm and
+21.5 % from 31.5 mW. Each cascode M2 dissipated 6.17 mW, each switch M1 2.02 mW and the
+footer 0.82 mW. Folded over one period, 4.27 mW of the cascode's 6.17 mW falls in the half
+in which the drain rises. M1 is off there, but M2 still carries 2 to 11 mA, because it
+charges the node between M1 and M2 back up towards VCAS less its threshold, from 0.08 V to
+0.54 V. That node holds about 2.9 pF, mostly the gate-source capacitance of the 2 mm thick
+cascode, and M1 empties it again at the next turn-on. The cascode's current reaches the tank
+20 degrees late (its fundamental 160 degrees from the drain instead of 180) and only 1.17
+times the DC current. The gate swing itself was within 4 degrees of the drain's opposite
+phase, so the loss is the cascode's, not the conduction angle's.
+
+The same bench with one change each, at ss_hot and code 7:
+
+- VGB held by an ideal source from 20 ns: 21.8 % and 7.72 dBm at 0.75 V (2.502 GHz), 20.3 %
+  and 6.48 dBm at 0.65 V (2.556 GHz), and at 0.55 V the oscillation died. A lower gate bias
+  shortens the conduction but leaves the cascode's charge, and costs power;
+- VCAS held by an ideal source from 20 ns: 24.8 % and 9.40 dBm at 1.50 V (2.409 GHz),
+  25.5 % at 1.60 V and 25.6 % at 1.80 V. The cascode's larger overdrive lowers the drain
+  trough from 0.23 to 0.19 V and raises the drain's fundamental from 0.84 to 1.06 V;
+- gate bias resistors of about 350 and 700 ohm for an earlier turn-off: 21.1 and 21.4 %;
+- the cascode gates split and driven from the opposite drain through 1 or 2 pF and about
+  350 ohm: 16.9 and 19.3 %, at 2.00 and 1.80 GHz, because the coupling adds more drain
+  capacitance than the frequency plan holds. Taken back;
+- cascodes of 1.4 mm: 18.9 % at 2.615 GHz.
+
+VCAS is therefore raised by raising the rail. The rail's reference resistor is now longer,
+so that the reference climbs with temperature and the hot corners, where the efficiency is
+lowest, get the higher rail, and the feedback resistor and the line path are shorter, so
+that the level sits near 1.49 V and still moves little with VDDB. Operating points of the
+bias with the core on (a scratch deck, not kept) give the rail as follows.
+
++-----------+-----------+-----------+-----------+
+| Corner    | VDDB 1.62 | VDDB 1.80 | VDDB 1.98 |
++===========+===========+===========+===========+
+| tt        | 1.465     | 1.483     | 1.491     |
++-----------+-----------+-----------+-----------+
+| ss_cold   | 1.484     | 1.497     | 1.498     |
++-----------+-----------+-----------+-----------+
+| ss_hot    | 1.499     | 1.522     | 1.535     |
++-----------+-----------+-----------+-----------+
+| ff_hot    | 1.502     | 1.532     | 1.552     |
++-----------+-----------+-----------+-----------+
+| ff_hot_lv | 1.499     | 1.529     | 1.549     |
++-----------+-----------+-----------+-----------+
+
+Before, the rail sat at 1.359 to 1.413 V at VDDB 1.62 V and moved by 18 to 40 mV over the
+VDDB range, against 14 to 50 mV now. With only the feedback resistor longer (l of 20 um)
+the rail reached 1.482 V at ss_hot but 1.535 V at ss_cold and VDDB 1.62 V, 85 mV under the
+supply, so that version was taken back. The pass device still regulates at ss_cold and
+VDDB 1.62 V, 136 mV under the supply. The loop's phase margin with the divider on is 59.4
+degrees at tt, 70.6 at ss_cold, 67.1 at ss_hot, 58.1 at ff_hot and 73.5 at ff_hot_lv (57.5
+or more with it off), and its low-frequency gain falls to 17.3 dB at ff_hot_lv
+(``signoff sim signoff/nipox.toml rail_loop --corner C``).
+
+With the new rail the burst at ss_hot and code 7 gives 24.3 % and 9.31 dBm at 2.406 GHz,
+at tt and code 15 28.5 %, and at ff_hot_lv and code 0 25.8 %. Further changes on top, at
+ss_hot and code 7:
+
+- footer of 3 mm instead of 2 mm: 24.8 % and 9.51 dBm, the tail's mean falls from 30 to
+  20 mV and the footer's loss from 1.11 to 0.78 mW. Kept;
+- replica of 12 units (VGB 0.813 V instead of 0.852 V): 24.3 % at 2.425 GHz. Taken back;
+- feedback capacitors of 28 um: 24.6 % at 2.376 GHz, with the gate peak 0.17 V higher.
+  Taken back, because it needs another 30 MHz of centring and thin-oxide margin;
+- cascodes of 1.6 and 2.4 mm: 23.3 % at 2.519 GHz and 24.8 % at 2.304 GHz, no gain once the
+  frequency is counted (efficiency rises by about 0.01 % per MHz across the bank);
+- VCAS decoupling of twice the area: 24.4 %. Taken back.
+
+The higher VCAS lowers the frequency by about 0.29 MHz per mV of rail, so the centring
+devices are now 3 um instead of 10 um, and a typical part lands at code 16.
+
+The trim bench (``signoff sim signoff/nipox.toml trim --corner C``) then gives:
+
++-----------+------+----------+-----------+---------+-----------+----------+
+| Corner    | Code | Error    | Power     | Eff.    | Drift     | Step     |
++===========+======+==========+===========+=========+===========+==========+
+| tt        | 16   | 2.48 MHz | 10.83 dBm | 28.8 %  | 0.351 MHz | 6.19 MHz |
++-----------+------+----------+-----------+---------+-----------+----------+
+| ss_cold   | 15   | 0.89 MHz | 10.26 dBm | 29.8 %  | 0.532 MHz | 7.11 MHz |
++-----------+------+----------+-----------+---------+-----------+----------+
+| ss_hot    | 5    | 1.28 MHz | 9.48 dBm  | 24.9 %  | 0.545 MHz | 7.65 MHz |
++-----------+------+----------+-----------+---------+-----------+----------+
+| ff_hot    | 13   | 0.19 MHz | 11.36 dBm | 27.5 %  | 0.202 MHz | 5.55 MHz |
++-----------+------+----------+-----------+---------+-----------+----------+
+| ff_hot_lv | 10   | 1.73 MHz | 10.16 dBm | 26.0 %  | 0.748 MHz | 5.56 MHz |
++-----------+------+----------+-----------+---------+-----------+----------+
+
+The same bench on main at ae782c6 gave 21.4 % and 8.29 dBm at ss_hot (code 8) and 26.5 % and
+10.10 dBm at tt (code 17), with drift_mhz 0.449 and 0.526 MHz. The DC power at tt is
+43.8 mW. The start-up bench gives 6.22 and 7.22 ns at ss_cold and 2.96 and 3.33 ns at ff_hot
+for codes 0 and 31 (``signoff sim signoff/nipox.toml startup --corner C``). The larger footer
+reaches 90 % of its gate swing 3.18 ns after EN at ss_cold, against 2.81 ns before, and VCAS
+3.38 ns after EN. The stress bench at ff_hot gives at most 1.642 V on thin oxide and 2.693 V
+on thick oxide (``signoff sim signoff/nipox.toml stress --corner ff_hot``).
+
+Drain efficiency still falls short of 28 % at ss_hot and ff_hot_lv. What is left is mostly
+the cascode's charge, which at ss_hot and code 7 still costs 3.8 mW a side while the drain
+rises. Moving that charge without the frequency plan's drain capacitance needs a cascode
+gate that follows the switch gate at little extra load, which the present cell cannot give.
+
+The drift row still fails, as it did on main. A 150 ns burst at ss_hot and code 5 (the
+scratch bench above) shows its cause. The rail falls 10 mV below its final level at 15 to
+20 ns, stands 2.8 mV above it over 25 to 35 ns and comes back with a time constant of about
+10 ns, and the frequency follows at about 0.29 MHz per mV (2.44093 GHz over 25 to 30 ns
+against 2.44128 GHz over 130 to 150 ns).

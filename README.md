@@ -32,12 +32,12 @@ and VDDB 1.62 and 1.98 V at VDDC 1.26 V, and the column names where it occurs.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| Output power after trim (dBm) | 9.71 | 8.29 | 6.94 | 10.27 | 8.09 | at least 7 | trim |
-| Drain efficiency after trim (%) | 25.5 | 23.3 | 18.3 | 24.8 | 20.9 | at least 22 (stretch 35) | trim |
-| Frequency error after trim (MHz) | 2.23 | 4.65 | 5.95 | 3.28 | 4.11 | at most 6 | trim |
-| Trim code | 17 | 18 | 12 | 15 | 22 | | trim |
-| Code 0 / code 31 (GHz) | 2.613 / 2.303 | 2.662 / 2.283 | 2.601 / 2.212 | 2.575 / 2.312 | 2.653 / 2.364 | bracket 2.440 | trim |
-| Enabled DC power (mW) | 42.1 | | | | | at most 60 at tt | trim |
+| Output power after trim (dBm) | 10.83 | 10.26 | 9.48 | 11.36 | 10.16 | at least 7 | trim |
+| Drain efficiency after trim (%) | 28.8 | 29.8 | 24.9 | 27.5 | 26.0 | at least 22 (stretch 35) | trim |
+| Frequency error after trim (MHz) | 2.48 | 0.89 | 1.28 | 0.19 | 1.73 | at most 6 | trim |
+| Trim code | 16 | 15 | 5 | 13 | 10 | | trim |
+| Code 0 / code 31 (GHz) | 2.542 / 2.343 | 2.554 / 2.327 | 2.480 / 2.242 | 2.512 / 2.342 | 2.497 / 2.327 | bracket 2.440 | trim |
+| Enabled DC power (mW) | 43.8 | | | | | at most 60 at tt | trim |
 | Start-up, enable to 1 dB, worse code (ns) | 4.86 | 9.50 | 8.35 | 3.85 | 5.91 | at most 25 | startup |
 | Thin-oxide stress (V), code 0, VDDB 1.98 V | 1.739 | 1.860 | 1.710 | 1.761 | 1.761 | at most 1.95 | stress |
 | Thick-oxide stress (V), code 0, VDDB 1.98 V | 3.170 | 3.245 | 3.069 | 3.068 | 3.068 | at most 5.5 | stress |
@@ -48,11 +48,11 @@ and VDDB 1.62 and 1.98 V at VDDC 1.26 V, and the column names where it occurs.
 | Whole-macro system record | ok, code 15, 2.11 MHz | | | | | ok at tt | system |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | -120.4 | -121.7 | -127.1 | -119.5 | -118.5 | stretch, at most -112 | pnoise |
 
-At ss_hot the core misses the output power and efficiency rows, and at ff_hot_lv the
-efficiency row, because the cascode gate follows VDDB down to 1.62 V at both corners. These
-rows are on the pending list with these figures. The frequency error at ss_hot is within
-0.05 MHz of its limit. The phase noise is a Leeson estimate from `.noise` of the core
-linearised at its operating point and the loaded Q of the tank with the core off, at code 0,
+The trim rows were run alone with `signoff sim signoff/nipox.toml trim --corner CORNER` on
+the present sources. The rows below them are older and will change in the next full run.
+Drain efficiency is lowest at ss_hot, where the thick cascode spends the most on charging
+the node below it (design notes, "Charge of the node between switch and cascode"). The
+phase noise is a Leeson estimate from `.noise` of the core linearised at its operating point and the loaded Q of the tank with the core off, at code 0,
 because the kit gives an on-state thick bank switch negative thermal noise. At tt the burst
 bench moves the frequency by +6.90 MHz at VTUNE 0.3 V and -9.47 MHz at VTUNE 1.5 V from
 mid-range.
