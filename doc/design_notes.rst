@@ -526,3 +526,12 @@ scratch bench above) shows its cause. The rail falls 10 mV below its final level
 20 ns, stands 2.8 mV above it over 25 to 35 ns and comes back with a time constant of about
 10 ns, and the frequency follows at about 0.29 MHz per mV (2.44093 GHz over 25 to 30 ns
 against 2.44128 GHz over 130 to 150 ns).
+On main at ae782c6 the trim bench at ff_hot_lv gave drift_mhz 1.113 MHz with 24.0 % and
+9.37 dBm (code 16), so the higher rail lowers the drift there and raises it at ss_hot.
+
+Half the rail capacitance (60 units instead of 120) raised the loop's unity-gain frequency
+to 23 MHz at ss_hot and lowered its phase margin to 49.2 degrees at tt and 48.9 at ff_hot.
+In the 150 ns burst at ss_hot the rail then stood 13 mV high at 15 to 20 ns and 3 mV low at
+35 to 40 ns, and the drift over the trim windows fell from 0.545 to 0.366 MHz, still above
+the row. It was taken back, because the rail rings and the margin to the 45 degree row is
+small.
