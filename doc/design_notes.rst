@@ -535,3 +535,9 @@ In the 150 ns burst at ss_hot the rail then stood 13 mV high at 15 to 20 ns and 
 35 to 40 ns, and the drift over the trim windows fell from 0.545 to 0.366 MHz, still above
 the row. It was taken back, because the rail rings and the margin to the 45 degree row is
 small.
+
+Pushing grows with the higher rail. At ff_hot_lv the pushing bench
+(``signoff sim signoff/nipox.toml pushing --corner ff_hot_lv``) gives 0.344 MHz/mV on VDDC
+and 0.085 MHz/mV on VDDB at code 10 (2.44173 GHz at VDDC 1.14 V and VDDB 1.62 V, 2.48296 GHz
+at VDDC 1.26 V, 2.41102 GHz at VDDB 1.98 V), against 0.268 and 0.066 MHz/mV on main at
+ae782c6 (code 16). Both are above the 0.05 MHz/mV of the plan, before and after.
