@@ -7,7 +7,7 @@ import klayout.db as db
 # device sizes, fingers per side unless noted
 SWITCH = dict(w=5.0, l=0.15, fingers=120)  # m1
 CASCODE = dict(w=10.0, l=0.5, fingers=200, island=5, rows=2)  # m2, islands of five two-finger units
-FOOTER = dict(w=5.0, l=0.15, fingers=400)  # whole footer, one row
+FOOTER = dict(w=5.0, l=0.15, fingers=600)  # whole footer, one row
 TAPER = dict(w=5.0, l=0.15, n1=2, p1=4, n2=16, p2=32)  # half of each taper stage a side
 VARACTOR = dict(w=5.0, l=2.0, fingers=8)
 CENTRE_MOS = dict(w=1.0, l=2.5, fingers=1)
