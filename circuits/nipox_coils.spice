@@ -3,10 +3,10 @@
 .subckt nipox_coils VDDC DP DN XP XN RFP RFN
 
 * tank coil halves, centre tap on vddc
-lhalfp VDDC tapp 1.333n  $ 2 nh a side for the differential mode; a larger coil lets the output branch pull a mode near 0.7 ghz
-rhalfp tapp DP 3.07  $ q 10 at 2.44 ghz on the differential inductance
-lhalfn tapn VDDC 1.333n  $ written from the tap outward so the differential mode sees l(1+k)
-rhalfn tapn DN 3.07  $ q 10 at 2.44 ghz on the differential inductance
+lhalfp VDDC tapp 1.245n  $ 3.74 nh for the differential mode, for the drawn drain wiring; a larger coil lets the output branch pull a mode near 0.7 ghz
+rhalfp tapp DP 2.86  $ q 10 at 2.44 ghz on the differential inductance
+lhalfn tapn VDDC 1.245n  $ written from the tap outward so the differential mode sees l(1+k)
+rhalfn tapn DN 2.86  $ q 10 at 2.44 ghz on the differential inductance
 ktank lhalfp lhalfn 0.5  $ a centre-tapped spiral couples its halves by about half
 
 * output coils in series with the output capacitors

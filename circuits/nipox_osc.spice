@@ -1,9 +1,9 @@
 * nipox oscillator core
 
 .subckt nipox_bank_unit P N G PULL VSS
-xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0  $ about 20 ff, two in series less the off switch give a 6.6 mhz step at tt and 8.4 mhz at ss and 85 c
+xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ about 24 ff, two in series less the off switch and the drawn plate wiring give about 6.5 mhz near 2.44 ghz
 xswitch a G b VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ thick, the off switch sees most of the drain swing; 7 um trades on-state loss against off capacitance
-xbottom b N sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0  $ mirror of the top plate
+xbottom b N sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ mirror of the top plate
 xpulla a PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kohm, far above the plate reactance
 xpullb b PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ same as the a side
 .ends nipox_bank_unit
@@ -28,7 +28,7 @@ xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ about 1.4 kohm, 40 tim
 xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ mirror of xrgp
 
 * footer and its taper
-xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=600 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 3 mm, the tail stays near 20 mv at ss and 85 c; 2 mm cost 0.3 mw more
+xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 m=400 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 3 mm in fingers of 7.5 um, so the row keeps the core width, the tail stays near 20 mv at ss and 85 c; 2 mm cost 0.3 mw more
 xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 pf on the logic buffer
 xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width for equal edges
 xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of about four into the footer gate
