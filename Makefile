@@ -40,7 +40,7 @@ doc/nipox_osc.png: build/gds/nipox_osc.gds layout/picture.py
 cases:
 	$(PYTHON) tests/cases/make_tables.py
 
-demo: setup all
+demo: setup all layout extract
 	signoff sim $(CONFIG) trim --corner tt
 
 test: setup all layout extract pytest signoff
@@ -71,8 +71,8 @@ pushing: setup extract
 
 crossings: setup extract
 	mkdir -p build
-	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) -j 5 --out build/crossings/trim | tee build/crossings_trim.txt
-	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --at code=0,31 -j 5 --out build/crossings/startup | tee build/crossings_startup.txt
+	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/trim | tee build/crossings_trim.txt
+	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --at code=0,31 --samples 0 -j 5 --out build/crossings/startup | tee build/crossings_startup.txt
 
 mismatch: setup extract
 	mkdir -p build

@@ -29,8 +29,8 @@ xmsink sink sink VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as
 xmboost gate PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 125 uA of the pair current bypasses the diode, which raises the gain at the gate node
 xmdiode gate gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ diode of the pass mirror at about 8 uA
 xmpass RAIL gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ forty times the diode, saturated at vddb 1.62 V and ss_cold
-xmpassoff gate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the pass device off in power-down
-xmrailoff RAIL REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ empties the rail in power-down
+xmpassoff gate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ shuts the 1.2 mm pass device within a few ns of power-down, so it does not feed the rail while the rail empties
+xmrailoff RAIL REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ empties the 80 pF on the rail within about 30 ns of power-down
 
 * feedback and decoupling
 xrfb1 SENSE fb VSS sky130_fd_pr__res_high_po w=0.35 l=12.5 $ with xrfb2 and the line path sets the rail near 1.49 V
@@ -115,7 +115,7 @@ xmirefoff IREF ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 * gate bias replica
 xmpd pgate pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ two units take the 25 uA feed
 xmpv VGB pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 32 units give 400 uA, so vgb is about 250 ohm
-xmpgoff pgate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ turns the feed off in power-down
+xmpgoff pgate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ turns the feed, the rail reference and the boost source off within a few ns of power-down
 xmreplica VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 50 ua a unit sets vgb at 0.84 v at tt for the core
 xmvgboff VGB ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ empties the 16 pF on vgb within 20 ns of power-down
 xcvgb VGB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3 pF against gate kickback

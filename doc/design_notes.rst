@@ -711,3 +711,48 @@ Pushing grows with the higher rail. At ff_hot_lv the pushing bench
 and 0.085 MHz/mV on VDDB at code 10 (2.44173 GHz at VDDC 1.14 V and VDDB 1.62 V, 2.48296 GHz
 at VDDC 1.26 V, 2.41102 GHz at VDDB 1.98 V), against 0.268 and 0.066 MHz/mV on main at
 ae782c6 (code 16). Both are above the 0.05 MHz/mV of the plan, before and after.
+
+Frequency plan after the higher rail
+------------------------------------
+
+The rail near 1.49 V lowered the frequency by about 40 MHz. On the extracted core the
+60 ns bursts at tt gave 2.4890 GHz at code 0, 2.4095 GHz at code 15 and 2.3254 GHz at
+code 31, so ss_hot could not have reached 2.460 GHz at code 0. The tank coil is now
+3.8 nH for the differential mode instead of 4.0 nH, and the bank's plates are 3.3 um, so
+that the range covers more of the spread. The trim bench on the extracted core
+(``signoff sim signoff/nipox.toml trim --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv``) then
+gave codes 14, 13, 3, 12 and 9, and code 0 at ss_hot at 2.4625 GHz, only 2.5 MHz above the
+own row. The coil is now 3.74 nH, which moves every code up by about 20 MHz. Its series
+resistance follows, so that Q stays 10 at 2.44 GHz.
+
+Supply current after power-down
+-------------------------------
+
+The system bench at tt on 9be961e (``.ci/run``) failed its power-down check with 5.07 uA,
+taken over 90 to 190 ns after PD. A scratch record of a burst at code 15 with PD 10 ns
+after EN fell (a command bench on ``nipox.sim.macro_deck``, not kept) showed the pass
+device of the rail still conducting 30 ns after PD. Its gate, 1.2 mm of thick pfet, was
+pulled up by a 1 um device, so the pass device fed the rail while the rail's 5 um
+pull-down emptied it. The pull-up is now 10 um, the rail's pull-down 10 um and the feed's
+pull-up 5 um. The gate is at 1.78 V within 30 ns of PD instead of 1.19 V, and the supply
+current over 100 to 200 ns after PD fell from about 4.6 uA to about 1.7 uA in the same
+record. The powerdown bench at ff_hot gives 3.06 uA
+(``signoff sim signoff/nipox.toml powerdown --corner ff_hot``).
+
+Repeat burst after a short gap
+------------------------------
+
+The burst bench (``.ci/run`` on 9be961e) failed at ss_cold and ff_hot_lv, where a code-0
+burst 20 ns after a code-31 burst ran 3.99 MHz above and 2.66 MHz below the first code-0
+burst over 11 to 19 ns after its enable edge, against 2 MHz. A copy of the bench with the
+rail, VCAS and the kick node saved, at ss_cold, showed the cause. As the core turns off,
+VCAS is pulled to ground, so its decoupling, returned to the rail, takes about 12 pC from
+the rail, and the kick capacitor takes back its 6 pC. The rail fell to 1.30 V and still
+sat at 1.367 V when the third burst began, against 1.485 V before the first.
+
+Without the kick capacitor (a scratch copy, the same bench) the repeat burst held
+(+1.43 MHz at ss_cold and -0.91 MHz at ff_hot_lv), but the first burst at ss_cold was not
+settled over 12 to 20 ns, and both varactor shifts came out negative (-7.97 and
+-23.50 MHz). The kick is kept, and function_corners stays on the pending list. A rail that
+gives back at turn-off what it takes at turn-on, or decoupling that does not load the rail
+as VCAS falls, is the next thing to try.

@@ -132,3 +132,124 @@ Second review
      - Fixed. Each unit is two 3.6 um plates in series with a thick switch, sized from the
        step with the switch's off capacitance. The step is 8.8 to 9.0 MHz near 2.44 GHz.
      - ``bank`` (monotonic, step_max_mhz), ``frequency_error``
+
+Review of the first landing
+---------------------------
+
+The landed schematic was run outside its four corners, with 1 us bursts at the trimmed code,
+crossings of the transistor corner with the passive corner and the supply ends, and the
+detector with the core idle. The fifth locked corner, ff_hot_lv, comes from V4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss_cold and code 18 the frequency moved from 2.4410 GHz over 10 to 20 ns to 2.4331
+       GHz after 500 ns, a settled error of 6.9 MHz, because VGB and the gate of the fixed
+       capacitance were pumped by the swing and recovered over about 200 ns.
+     - high
+     - The fixed capacitance is a thick pfet whose gate is the drain, so it has no bias
+       node. The varactor gate resistor is 5 kohm. The cascode gates' charge is pushed into
+       the bias rail at the enable edge. On the extracted core the trim bench gives
+       drift_mhz 0.04 at tt, 0.54 at ss_cold, 0.02 at ss_hot, 0.18 at ff_hot and 0.31 at
+       ff_hot_lv, so ss_cold and ff_hot_lv still miss 0.25 MHz (listed in
+       ``signoff/pending``).
+     - ``make settle`` (1 us packets at each corner's trimmed code), own row
+       ``trim_settling`` (``trim.drift_mhz``)
+   * - V2
+     - At ss and 83.5 C the step near 2.440 GHz was 12.6 MHz, and no code lay within 6 MHz.
+     - high
+     - Bank plates of 3.0 um. On the extracted core the step beside the trimmed code is 5.7
+       to 7.7 MHz, the largest at ss_hot.
+     - own row ``trim_step`` (``trim.step_mhz``) at every corner, ``make mismatch``
+   * - V3
+     - With ss at -40 C and res and cap low, code 31 lay only 2.1 MHz below 2.440 GHz.
+     - high
+     - Corner-stable capacitance from thick oxide alone, with no MIM in series. The drawn
+       drain wiring, which extraction gives as fixed capacitance, replaces the thick pfets.
+       On the extracted core code 0 runs at 2.479 GHz or more and code 31 at 2.347 GHz or
+       less at the five corners, and a tt part lands at code 16.
+     - own rows ``trim_reach_code0`` and ``trim_reach_code31`` at every corner, ``make
+       crossings``
+   * - V4
+     - At ff, 85 C and both supplies low the efficiency was 21.2 %, and 18.6 % at ss_hot,
+       because the cascode gate followed VDDB down.
+     - high
+     - VCAS from a rail near 1.40 V, cascodes of 2 mm and switches of 600 um. On the
+       extracted core the efficiency is 26.2 % at ss_hot and up to 31.6 % at ss_cold, with
+       9.6 dBm or more. The 28 % aim is missed at ss_hot and ff_hot_lv, with the attempts in
+       the design notes.
+     - ``drain_efficiency`` and ``output_power`` at every corner, ff_hot_lv locked
+   * - V5
+     - At tt the frequency moved by +0.21 MHz/mV with VDDC and -0.23 MHz/mV with VDDB.
+     - high
+     - The VCAS divider hangs from the regulated rail, whose reference has a line path from
+       VDDB that cancels its rise. VDDB pushes by -0.043 MHz/mV at tt on e2720f8. VDDC still
+       pushes by +0.21 MHz/mV, so that target is missed.
+     - ``make pushing`` (packets at the trimmed code at both ends of each supply at tt and
+       ff_hot_lv), own rows ``rail_phase_margin_on`` and ``rail_phase_margin_off``
+   * - V6
+     - With EN low the detector rests at 0.135 to 0.287 V over the corners, so a fixed 0.26
+       V flag could not trip at the fast corners.
+     - medium
+     - The trim procedure reads VPK before EN and in the burst and flags a rise under 0.05
+       V. The trim bench reads a rise of 0.149 V at ff_hot_lv to 0.231 V at ss_cold.
+     - ``tests/test_trim.py`` (a dead part at each idle level, a weak part), the trim
+       bench's ``vpk_idle_v`` and ``vpk_rise_v``, own row ``trim_passes``
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A rail near 1.55 V has 70 mV of headroom at ss_cold and VDDB 1.62 V, and an nfet
+       follower cannot hold it.
+     - high
+     - Rail from a thick pfet pass device of 1200 um in a loop with a thick nfet pair, set
+       near 1.49 V rather than 1.40 V so that the cascode has overdrive for the efficiency
+       row (design notes). The rail sits at 1.47 to 1.50 V at VDDB 1.62 V, 136 mV under the supply at
+       ss_cold, and the loop has 58 degrees of phase margin or more.
+     - ``rail_loop`` with its two own rows at every corner, ``trim`` at ss_cold, ss_hot and
+       ff_hot_lv
+   * - W2
+     - A 10 MHz step and 1 MHz of drift leave no margin under the 6 MHz limit.
+     - high
+     - Drift held to 0.25 MHz from 25 ns after the enable edge. Met at tt, ss_hot and ff_hot
+       on the extracted core, missed at ss_cold and ff_hot_lv (V1).
+     - ``make settle``, own row ``trim_settling``
+   * - W3
+     - The step and reach targets need an untrimmed spread within 7 %, and the landed
+       crossings spanned 7.9 %.
+     - high
+     - Fixed capacitance of thick oxide alone and plates sized for the step. Extracted reach
+       as in V3, crossings in the design notes.
+     - ``make crossings``, own rows ``trim_reach_code0``, ``trim_reach_code31`` and
+       ``trim_step``
+   * - W4
+     - A drift between two windows of a 60 ns record cannot see a 200 ns tail.
+     - medium
+     - The trim bench runs the trimmed code as a 150 ns packet and compares 25 to 40 ns with
+       130 to 150 ns. On 1f278e2 this figure reads 2.21 MHz at tt, against the 0.25 MHz
+       limit.
+     - own row ``trim_settling``, and the design note "Settling figure that could not see a
+       slow tail"
+   * - W5
+     - The CI time was not recounted for a fifth corner.
+     - medium
+     - The whole run with the extracted core, both configurations and their faults is timed
+       by ``.ci/run``, with the figure in the design notes.
+     - CI wall time printed by ``.ci/run``

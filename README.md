@@ -24,45 +24,66 @@ bias. Enable switches only the footer and the cascode gate, so a burst starts fr
 
 ## Results
 
-All figures are from the transistor schematic with estimated wire loads. nipox_osc is
-drawn and passes its own configuration, signoff/nipox_osc.toml, but these figures do not
-use its extraction yet. They come from `signoff run signoff/nipox.toml` on the sources in this
-repository, which `make test` runs, and each can be made alone with
-`signoff sim signoff/nipox.toml BENCH --corner CORNER`. Stress is the worst over codes 0 and 31
-and VDDB 1.62 and 1.98 V at VDDC 1.26 V, and the column names where it occurs.
+nipox_osc is drawn by layout/nipox_osc.py (60,861 um2, DRC clean in KLayout and Magic, LVS
+matched, `signoff run signoff/nipox_osc.toml`). Every figure below is from the whole macro
+with nipox_osc simulated from its extraction, all other blocks as schematic netlists. The
+sign-off tool labels such rows "on the schematic" because the other blocks are not drawn.
+The figures come from `signoff run signoff/nipox.toml` in `.ci/run` on a clean clone of
+commit 9be961e, and the Bench column names the bench of each. Each can be made alone with
+`signoff sim signoff/nipox.toml BENCH --corner CORNER`. The schematic column gives the last
+figure on the schematic, from the commit named, whose fixed tank capacitance took the place
+that the drawn wiring takes now.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | ff_hot_lv | Limit | Bench |
-|---|---|---|---|---|---|---|---|
-| Output power after trim (dBm) | 10.83 | 10.26 | 9.48 | 11.36 | 10.16 | at least 7 | trim |
-| Drain efficiency after trim (%) | 28.8 | 29.8 | 24.9 | 27.5 | 26.0 | at least 22 (stretch 35) | trim |
-| Frequency error after trim (MHz) | 2.48 | 0.89 | 1.28 | 0.19 | 1.73 | at most 6 | trim |
-| Trim code | 16 | 15 | 5 | 13 | 10 | | trim |
-| Code 0 / code 31 (GHz) | 2.542 / 2.343 | 2.554 / 2.327 | 2.480 / 2.242 | 2.512 / 2.342 | 2.497 / 2.327 | bracket 2.440 | trim |
-| Enabled DC power (mW) | 43.8 | | | | | at most 60 at tt | trim |
-| Start-up, enable to 1 dB, worse code (ns) | 4.86 | 9.50 | 8.35 | 3.85 | 5.91 | at most 25 | startup |
-| Thin-oxide stress (V), code 0, VDDB 1.98 V | 1.739 | 1.860 | 1.710 | 1.761 | 1.761 | at most 1.95 | stress |
-| Thick-oxide stress (V), code 0, VDDB 1.98 V | 3.170 | 3.245 | 3.069 | 3.068 | 3.068 | at most 5.5 | stress |
-| Power-down current (uA) | | | | 2.56 | | at most 5 at ff_hot | powerdown |
-| Reference start-up, IREF (uA) | 19.3 | 11.3 | 18.9 | 30.4 | 27.2 | starts | refstart |
-| Burst function (ok) | 1 | 1 | 1 | 1 | 1 | 1 | burst |
-| Code 0 again, against the first burst (MHz) | +1.33 | -0.23 | +1.72 | +1.39 | +0.80 | within 2 | burst |
-| Whole-macro system record | ok, code 15, 2.11 MHz | | | | | ok at tt | system |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | -120.4 | -121.7 | -127.1 | -119.5 | -118.5 | stretch, at most -112 | pnoise |
+| Figure | Worst, extracted core | Where | Schematic | Limit | Bench |
+|---|---|---|---|---|---|
+| Output power after trim (dBm) | 9.60 | ss_hot, code 5 | 9.48 at ss_hot (306a9fe) | at least 7 | trim |
+| Drain efficiency after trim (%) | 26.2 | ss_hot, code 5 | 24.9 at ss_hot (306a9fe) | at least 22 (stretch 35) | trim |
+| Frequency error after trim (MHz) | 2.53 | tt, code 16 | 2.48 at tt (306a9fe) | at most 6 | trim |
+| Code 0, slowest (GHz) | 2.479 | ss_hot | 2.480 at ss_hot (306a9fe) | own row, at least 2.460 | trim |
+| Code 31, fastest (GHz) | 2.347 | ff_hot | 2.343 at tt (306a9fe) | own row, at most 2.420 | trim |
+| Step beside the trimmed code (MHz) | 7.67 | ss_hot, codes 5 and 6 | 7.65 at ss_hot (306a9fe) | own row, at most 10 | trim |
+| Drift, 25-40 ns against 130-150 ns (MHz) | 0.538 | ss_cold, code 15 | 0.748 at ff_hot_lv (306a9fe) | own row, at most 0.25 (pending) | trim |
+| Enabled DC power (mW) | 42.3 | tt | 43.8 at tt (306a9fe) | at most 60 at tt | trim |
+| Start-up, enable to 1 dB (ns) | 6.13 | ss_cold, code 31 | | at most 25 | startup |
+| Thin-oxide stress (V) | 1.815 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | 1.863 at ss_cold, code 0, VDDB 1.98 V (1f278e2) | at most 1.95 | stress |
+| Thick-oxide stress (V) | 2.911 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | | at most 5.5 | stress |
+| Power-down current (uA) | 3.06 | ff_hot | 2.56 at ff_hot (306a9fe) | at most 5 at ff_hot | powerdown |
+| Rail loop phase margin, divider on / off (deg) | 58.2 / 57.5 | ff_hot | | own rows, at least 45 | rail_loop |
+| Reference start-up | starts, IREF 11.3 uA | ss_cold | | starts | refstart |
+| Burst function | 0 | ss_cold and ff_hot_lv | | 1 (pending) | burst |
+| Whole-macro system record | 0 | tt | | 1 at tt | system |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | ff_hot_lv | | stretch, at most -112 | pnoise |
 
-The trim rows were run alone with `signoff sim signoff/nipox.toml trim --corner CORNER` on
-the present sources. The rows below them are older and will change in the next full run.
-Drain efficiency is lowest at ss_hot, where the thick cascode spends the most on charging
-the node below it (design notes, "Charge of the node between switch and cascode"). The
-phase noise is a Leeson estimate from `.noise` of the core linearised at its operating point and the loaded Q of the tank with the core off, at code 0,
-because the kit gives an on-state thick bank switch negative thermal noise. At tt the burst
-bench moves the frequency by +6.90 MHz at VTUNE 0.3 V and -9.47 MHz at VTUNE 1.5 V from
-mid-range.
+Per corner, on the extracted core (same run):
 
-The frequency still settles after the start-up window. In a 400 ns record at tt and code 17
-(a standalone deck described in the design notes) it lies 0.55 MHz above its final value over
-25 to 30 ns and 0.13 MHz over 55 to 60 ns, because the gate of the fixed tank capacitance
-recovers with a time constant of about 36 ns. The design notes give the figures and the changes
-that brought the drift at 25 ns down from 3 MHz.
+| Corner | Code | Error (MHz) | Power (dBm) | Efficiency (%) | Code 0 / 31 (GHz) | Step (MHz) | Drift (MHz) | VPK idle / rise (V) | Start-up (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16 | 2.53 | 10.90 | 30.4 | 2.549 / 2.343 | 6.63 | 0.043 | 0.206 / 0.213 | 3.69 |
+| ss_cold | 15 | 0.87 | 10.34 | 31.6 | 2.554 / 2.320 | 7.33 | 0.538 | 0.135 / 0.231 | 6.13 |
+| ss_hot | 5 | 0.75 | 9.60 | 26.2 | 2.479 / 2.222 | 7.67 | 0.021 | 0.209 / 0.164 | 4.78 |
+| ff_hot | 15 | 0.05 | 11.44 | 28.6 | 2.526 / 2.347 | 5.80 | 0.176 | 0.287 / 0.190 | 3.03 |
+| ff_hot_lv | 12 | 1.90 | 10.22 | 26.8 | 2.507 / 2.326 | 5.74 | 0.309 | 0.261 / 0.149 | 3.82 |
+
+The burst bench misses at ss_cold and ff_hot_lv, where a code-0 burst 20 ns after a
+code-31 burst lies +3.99 and -2.66 MHz from the first against 2 MHz, and the row is on the
+pending list (design notes, "Repeat burst after a short gap"). In the same run the system
+record at tt failed its power-down check at 5.07 uA, 90 to 190 ns after PD. The rail's
+pass device is now shut faster, and the system bench on the present sources
+(`signoff sim signoff/nipox.toml system --corner tt`) passes at code 15 with 2.38 uA and
+an error of 3.00 MHz. The next whole sign-off run is the check of that row. At tt the
+varactor moves a trimmed burst by +4.9 MHz at VTUNE 0.3 V and -7.2 MHz at 1.5 V.
+
+Pushing was measured with the pushing bench (150 ns packets at the trimmed code at both
+ends of each supply) at tt on e2720f8, before the rail was raised to 1.49 V: +0.214 MHz/mV
+on VDDC and -0.043 MHz/mV on VDDB. At ff_hot_lv on the schematic of 306a9fe it was
++0.344 and -0.085 MHz/mV. The 0.05 MHz/mV target is missed on VDDC at both and on VDDB at
+the 1.62 V corner. `make pushing` on the present sources did not finish within the
+bench's 60 minutes while other runs shared the machine, so it has no figure yet.
+
+The phase noise is a Leeson estimate from `.noise` of the core linearised at its operating
+point and the loaded Q of the tank with the core off, at code 0, because the kit gives an
+on-state thick bank switch negative thermal noise. Long records, the crossings of the
+corners and the mismatch runs are in doc/design_notes.rst with the commands that made them.
 
 ## Pins
 
@@ -84,11 +105,12 @@ high stays quiet until EN falls and rises again. TRIM must be stable before EN r
 ## Running it
 
 Two commands do all the set-up on a fresh machine with the SKY130 PDK under PDK_ROOT, ngspice,
-Icarus Verilog, Yosys and the `signoff` command on the path:
+Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen and the `signoff` command
+on the path:
 
 ```
 make demo    # the whole macro trimmed and bursting at tt: code, frequency, power and efficiency
-make test    # the pytest suite, then the whole sign-off run
+make test    # the layout and its extraction, the pytest suite, then both sign-off runs
 ```
 
 `signoff` is the sign-off command that the project needs. It is not part of the repository. Only
@@ -102,7 +124,7 @@ pending list in `signoff/pending`, which `make test` prints before the run.
 | circuits/ | one SPICE subcircuit a block, and the top level `nipox.spice` |
 | rtl/ | the control logic in SystemVerilog |
 | benches/ | ngspice decks and the command benches |
-| layout/ | the klayout.db script that draws nipox_osc, and the script that renders its picture |
+| layout/ | the klayout.db script that draws nipox_osc, the script that renders its picture, and the finger merge of its extraction |
 | nipox/ | the production trim procedure and the waveform measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | the pytest suite and its cases |
