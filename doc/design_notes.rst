@@ -756,3 +756,51 @@ settled over 12 to 20 ns, and both varactor shifts came out negative (-7.97 and
 -23.50 MHz). The kick is kept, and function_corners stays on the pending list. A rail that
 gives back at turn-off what it takes at turn-on, or decoupling that does not load the rail
 as VCAS falls, is the next thing to try.
+
+Crossings on the extracted core
+-------------------------------
+
+``make crossings`` ran the trim bench on 9be961e at the nine crossings of
+benches/crossings.toml, on the extracted core, beside other runs that shared the machine.
+Four crossings finished. At five the bench ran past its 40 minutes, and their figures
+below are the frequencies over 40 to 60 ns of the 60 ns bursts that the trim had recorded
+by then, read from its run folder with ``nipox.wave.frequency``. The start-up part of the
+target did not run, because make stops at the failed trim.
+
++----------------+--------------+---------------+-----------------------------+-----------+
+| Crossing       | Code 0 (GHz) | Code 31 (GHz) | Trimmed code and error      | Eff. (%)  |
++================+==============+===============+=============================+===========+
+| ss_cold_hv     | 2.5728       | 2.3326        | 17, 0.80 MHz                | 33.1      |
++----------------+--------------+---------------+-----------------------------+-----------+
+| ss_hot_hv      | 2.4983       | 2.2428        | 7, 2.57 MHz                 | 27.6      |
++----------------+--------------+---------------+-----------------------------+-----------+
+| ff_cold_hv     | 2.6305       | 2.4564        | 31, 16.49 MHz, flagged      | 35.9      |
++----------------+--------------+---------------+-----------------------------+-----------+
+| ff_cold_lv     | 2.6100       | 2.4387        | 31, 1.20 MHz                | 34.1      |
++----------------+--------------+---------------+-----------------------------+-----------+
+| ff_hot_caphigh | 2.5225       | 2.2605        | code 10 at -0.06 MHz        |           |
++----------------+--------------+---------------+-----------------------------+-----------+
+| ss_cold_caplow | 2.5972       | 2.4307        | code 29 at +1.31 MHz        |           |
++----------------+--------------+---------------+-----------------------------+-----------+
+| ss_hot_caplow  | 2.4959       | 2.3179        | code 10 at +0.32 MHz        |           |
++----------------+--------------+---------------+-----------------------------+-----------+
+| tt_hv          | 2.5599       | 2.3524        | code 18 at -0.89 MHz        |           |
++----------------+--------------+---------------+-----------------------------+-----------+
+| tt_lv          | 2.5404       | 2.3347        | code 15 at +1.86 MHz        |           |
++----------------+--------------+---------------+-----------------------------+-----------+
+
+Code 0 reaches 2.460 GHz at every crossing, with 36 MHz to spare at ss_hot with res and
+cap low. Code 31 misses the 2.420 GHz own row at the three cold crossings with fast
+devices or low capacitance, and at ff, -40 C and the high supplies no code lies within
+6 MHz. Cold raises the frequency by about 100 MHz against ff_hot at code 31, more than the
+bank's range has to spare, so the range must grow or the temperature spread come down.
+These crossings are on the pending list.
+
+Long records
+------------
+
+``make settle`` (1 us packets at each locked corner) and ``make pushing`` were started on
+9be961e beside the sign-off run and the crossings. The pushing bench ran past its 60
+minutes at both corners, having recorded only the first packet (2.42544 GHz at tt, code 16,
+VDDC 1.14 V), and the settle run was stopped during its 1 us packets to free the machine.
+Neither has a figure on the present sources, and ``make mismatch`` has not run on them.
