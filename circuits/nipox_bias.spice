@@ -43,13 +43,13 @@ xcff SENSE fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cancels the pole of the div
 xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 70 pF of thick oxide, carries the cascode turn-on and sets the dominant pole
 .ends nipox_rail
 
-* cascode switch, divider and decoupling on the rail
-.subckt nipox_cascode VSS RAIL CORE_BUF CORE_OFF VCAS
+* cascode switch, divider, held decoupling and the charge for the cascode gates
+.subckt nipox_cascode VDDC VSS RAIL CORE_BUF CORE_OFF REF_B VCAS
 
 * switch and its driver
-xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.6 V
-xmswup sw_gate CORE_BUF RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ vsg of 0.3 V or less while the core runs
-xmsw vtop sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ a few ohms with the full rail on its gate, so vcas follows within 1.5 ns at ss_cold
+xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.6 V; drives 1.5 mm of switch gates
+xmswup sw_gate CORE_BUF RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ vsg of 0.3 V or less while the core runs; opens the switches at turn-off
+xmsw vtop sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ a few ohms with the full rail on its gate, so vcas follows the switch gate within about 1 ns
 
 * divider
 xrtop vtop VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=10 $ about 10 ohm, the top leg
@@ -62,11 +62,33 @@ xmdummy dummy CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=2.03 as
 xrdummy0 RAIL dummy_mid VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of the bottom leg
 xrdummy1 dummy_mid dummy VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of the bottom leg
 
-* decoupling returned to the rail, so the turn-on draws no charge for it
-xcvcas0 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ four give 8.3 pF against m2 cgd
-xcvcas1 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
-xcvcas2 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
-xcvcas3 VCAS RAIL sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+* charge for the cascode gates: a flying capacitor charged to vddc while the core is off,
+* stacked on the rising kick node and tied to the rail while the core runs, so the rail
+* takes the gates' charge from vddc at each turn-on and gives nothing back at turn-off
+xmonn on_r sw_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ rail-level copy of the enable; small, so at turn-off it falls only once the switch to the rail has opened
+xmonp on_r sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ strong, so at turn-on the precharge opens and the kick starts soon after the switch closes
+xmkbn kick_b on_r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ taper of about eight into the kick driver
+xmkbp kick_b on_r kbmid VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ off with on_r at the rail, above vddc
+xmkbq kbmid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
+xmkbr kick_b REF_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ static, power-down only
+xmkickn kick kick_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the kick node to ground after the switch has opened
+xmkickp kick kick_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=144 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises within about 1 ns into 12 pF, after the switch to the rail has closed
+xmflyr fly sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=90 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ ties the flying plate to the rail while the core runs; wide, so the kick's edge at ff lifts the plate less than a threshold above the rail
+xmflya fly on_r flymid VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ charges 12 pF to vddc within a 20 ns gap at ss_cold; conducts only once the switch to the rail has opened
+xmflyb flymid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ opens in power-down, when the rail and on_r fall to ground; hvt, as it then holds vddc
+xcfly0 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ five give 12 pF, about ck (2 vddc - rail) = 9.6 pC at 1.14 V, the gates' charge
+xcfly1 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
+xcfly2 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
+xcfly3 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
+xcfly4 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
+
+* decoupling held at its level while the core is off, so neither edge moves its charge through the rail
+xmhold hold sw_gate VCAS RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as wide as the switch, a few ohms in series with the decoupling
+xrhold RAIL hold VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm, holds the plate near the rail against the switch leakage in a long standby
+xcvcas0 hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ four give 8.3 pF against m2 cgd
+xcvcas1 hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+xcvcas2 hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
+xcvcas3 hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
 .ends nipox_cascode
 
 .subckt nipox_bias VDDC VDDB VSS IREF REF_ON CORE_ON C0 C1 C2 C3 C4 REFEN VGB VCAS G0 G1 G2 G3 G4 IPK
@@ -98,13 +120,7 @@ xsh4 VDDC VDDB VSS C4 c4_b c4_x c4_xb G4 nipox_shifter
 
 * bias rail and cascode divider
 xrail VDDB VSS IREF pgate REFEN ref_off rail rail nipox_rail
-xcascode VSS rail core_buf core_off VCAS nipox_cascode
-
-* charge for the cascode gates, pushed into the rail as the switch closes
-xmkickn kick core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the charge after the burst
-xmkickp kick core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises with the switch gate's fall, under 1 ns into 5 pF
-xckick0 kick rail sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ two give 5 pF, about 6 pC at vddc, the charge that the cascode gates take from the rail
-xckick1 kick rail sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ kick unit
+xcascode VDDC VSS rail core_buf core_off ref_b VCAS nipox_cascode
 
 * reference sink and mirrors
 xmref IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ four units at 5 uA each

@@ -32,7 +32,7 @@ xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 m=400 ad=2.1
 xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 pf on the logic buffer
 xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width for equal edges
 xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of about four into the footer gate
-xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=64 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width; sized for 90 % within 1.5 ns at ss and -40 c
+xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=64 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width; the footer gate reaches 90 % about 3.7 ns after the EN edge at ss_cold, inside the start-up budget
 
 * varactors behind coupling capacitors
 xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 ff, gate swings about 0.5 v when depleted and 0.15 v when inverted

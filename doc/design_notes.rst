@@ -753,9 +753,80 @@ sat at 1.367 V when the third burst began, against 1.485 V before the first.
 Without the kick capacitor (a scratch copy, the same bench) the repeat burst held
 (+1.43 MHz at ss_cold and -0.91 MHz at ff_hot_lv), but the first burst at ss_cold was not
 settled over 12 to 20 ns, and both varactor shifts came out negative (-7.97 and
--23.50 MHz). The kick is kept, and function_corners stays on the pending list. A rail that
-gives back at turn-off what it takes at turn-on, or decoupling that does not load the rail
-as VCAS falls, is the next thing to try.
+-23.50 MHz). The kick was kept on 70de338, and function_corners stayed on the pending
+list. The next section gives the fix.
+
+Charge of the cascode gates at the enable edges
+-----------------------------------------------
+
+Two scratch decks on the extracted core, not kept, measured each change below at ss_cold
+and ff_hot_lv, the two corners where the burst row and the settling row failed. The first
+is the burst bench cut to 130 ns (a code-0 burst at 1 ns, a code-31 burst at 61 ns and a
+code-0 burst at 106 ns, 20 ns after the second ended), with the rail, VCAS, the kick node
+and the pass-device gate saved; "repeat" is the third burst's frequency over 11 to 19 ns
+after its enable edge less the first burst's, as the burst bench reads it (within 2 MHz
+needed). The second is one 150 ns packet at code 15; "drift" is its frequency over 25 to
+41 ns less that over 130 to 151 ns (within 0.25 MHz wanted). On the sources of 70de338 they
+read:
+
++-------------------------------------------------+-----------------+-----------------+
+| Change                                          | ss_cold         | ff_hot_lv       |
+|                                                 | repeat / drift  | repeat / drift  |
++=================================================+=================+=================+
+| 70de338 (decoupling returned to the rail, kick  | +3.91 / not run | -2.69 / not run |
+| of 5 pF on the rail)                            |                 |                 |
++-------------------------------------------------+-----------------+-----------------+
+| 1. decoupling held by a switch and returned to  | +0.46 / -0.64   | -1.19 / -0.41   |
+|    ground                                       |                 |                 |
++-------------------------------------------------+-----------------+-----------------+
+| 2. as 1, kick driver of 224 um instead of 56 um | +1.27 / +0.38   | -0.71 / -0.44   |
++-------------------------------------------------+-----------------+-----------------+
+| 3. as 2, kick of 7.5 pF and a 336 um driver     | +4.80 / +0.10   | -1.09 / -0.22   |
++-------------------------------------------------+-----------------+-----------------+
+| 4. as 2, 1.8 pF from the rail to the pass gate  | not run / +0.44 | not run / -1.05 |
++-------------------------------------------------+-----------------+-----------------+
+| 5. as 1, flying capacitor of 12 pF, 28 um       | +20.19 / -1.03  | +0.02 / -0.06   |
+|    precharge devices                            |                 |                 |
++-------------------------------------------------+-----------------+-----------------+
+| 6. as 5, 280 um precharge devices, kick driver  | +0.97 / -0.05   | -0.60 / -0.21   |
+|    of 1 mm behind a taper                       |                 |                 |
++-------------------------------------------------+-----------------+-----------------+
+| 7. as 6, a third precharge device on core_buf   | +9.70 / -0.06   | -0.71 / -0.28   |
++-------------------------------------------------+-----------------+-----------------+
+| 8. as 6, plate switch of 630 um, weak on_r fall | +2.44 / -0.12   | -0.71 / -0.00   |
++-------------------------------------------------+-----------------+-----------------+
+| 9. as 8, on_r pull-down of 3 um, 420 um         | +0.42 / -0.09   | -1.02 / +0.03   |
+|    precharge devices (kept)                     |                 |                 |
++-------------------------------------------------+-----------------+-----------------+
+
+The cause, read from the saved nodes. VCAS and its 8.3 pF of decoupling were returned to
+the rail, so at each turn-off, as VCAS fell, the decoupling took about 12 pC from the rail,
+and the kick capacitor, whose lower plate fell with the core's enable, took back its 6 pC.
+The rail's loop brings back such a loss with a time constant of tens of ns at ss_cold,
+where the pass device has little overdrive at VDDB 1.62 V and its gate moved by only
+90 mV, so a burst 20 ns later ran on a rail 87 mV low.
+Holding the decoupling behind a switch while the core is off (change 1) removed the 12 pC
+from the turn-off edge. The kick was then the only charge moved at turn-off, and any kick
+large enough to cover the gates' charge at turn-on (change 3) gave as much back at
+turn-off. At ss_cold the 56 um kick driver also needed about 15 ns to lift 5 pF, so the
+rail first fell by 60 mV and then overshot as the kick arrived late, and the overshoot
+decayed over the drift row's first window. A capacitor from the rail to the pass gate (change
+4) lowered the loop's unity-gain frequency from 18.5 to 12.4 MHz at tt and made the drift
+worse; it was taken back.
+
+The kept circuit (change 9) takes the cascode gates' charge from VDDC instead of the rail.
+A flying capacitor of 12 pF is charged to VDDC while the core is off. At turn-on a switch
+ties its upper plate to the rail, and then its lower plate is lifted from ground to VDDC,
+so about Ck (2 VDDC - rail), 9.6 pC at VDDC 1.14 V, flows into the rail. At turn-off the
+switch opens before the lower plate falls, and the plate is charged again from VDDC, so
+the rail gives nothing back. The order of the edges sets how well it works: the
+precharge device must be open before the kick starts, or the kick flows back into VDDC
+(change 7 tried a third series device to open it earlier, and the plate then reached only
+0.68 V in a 20 ns gap at ss_cold); the plate switch must be wide, or at ff the kick's edge
+lifts the plate above on_r by more than a threshold and the precharge device conducts
+backwards (change 8); and the precharge devices must be wide enough to recharge 12 pF
+within a 20 ns gap at ss_cold (changes 5 and 8 reached 0.44 and 0.89 V). Thin devices
+serve, because the plate never leaves the range from VDDC to the rail.
 
 Crossings on the extracted core
 -------------------------------
