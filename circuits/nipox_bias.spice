@@ -68,14 +68,14 @@ xrdummy1 dummy_mid dummy VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of t
 xmonn on_r sw_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ rail-level copy of the enable; small, so at turn-off it falls only once the switch to the rail has opened
 xmonp on_r sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ strong, so at turn-on the precharge opens and the kick starts soon after the switch closes
 xmkbn kick_b on_r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ taper of about eight into the kick driver
-xmkbp kick_b on_r kbmid VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ off with on_r at the rail, above vddc
-xmkbq kbmid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
+xmkbp kick_b on_r kbmid VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ off with on_r at the rail, above vddc
+xmkbq kbmid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
 xmkbr kick_b REF_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ static, power-down only
 xmkickn kick kick_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the kick node to ground after the switch has opened
 xmkickp kick kick_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=144 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises within about 1 ns into 12 pF, after the switch to the rail has closed
 xmflyr fly sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=90 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ ties the flying plate to the rail while the core runs; wide, so the kick's edge at ff lifts the plate less than a threshold above the rail
 xmflya fly on_r flymid VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ charges 12 pF to vddc within a 20 ns gap at ss_cold; conducts only once the switch to the rail has opened
-xmflyb flymid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ opens in power-down, when the rail and on_r fall to ground; hvt, as it then holds vddc
+xmflyb flymid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=180 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ opens in power-down, when the rail and on_r fall to ground; hvt, as it then holds vddc, and three times as wide for the precharge at ss_cold
 xcfly0 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ five give 12 pF, about ck (2 vddc - rail) = 9.6 pC at 1.14 V, the gates' charge
 xcfly1 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
 xcfly2 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
