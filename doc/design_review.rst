@@ -155,13 +155,16 @@ detector with the core idle. The fifth locked corner, ff_hot_lv, comes from V4.
        capacitance were pumped by the swing and recovered over about 200 ns.
      - high
      - The fixed capacitance is a thick pfet whose gate is the drain, so it has no bias
-       node. The varactor gate resistor is 5 kohm. The cascode gates' charge is pushed into
-       the bias rail at the enable edge. On the extracted core the trim bench gives
-       drift_mhz 0.04 at tt, 0.54 at ss_cold, 0.02 at ss_hot, 0.18 at ff_hot and 0.31 at
-       ff_hot_lv, so ss_cold and ff_hot_lv still miss 0.25 MHz (listed in
-       ``signoff/pending``).
+       node. The varactor gate resistor is 5 kohm. The VCAS decoupling is held behind a
+       switch while the core is off, and a flying capacitor charged from VDDC gives the
+       rail the cascode gates' charge at turn-on and takes nothing back at turn-off (design
+       notes, "Charge of the cascode gates at the enable edges"). On the extracted core the
+       trim bench on 364ef79 gives drift_mhz 0.254 at tt, 0.001 at ss_cold, 0.244 at
+       ss_hot, 0.196 at ff_hot and 0.104 at ff_hot_lv, so tt misses 0.25 MHz by 4 kHz
+       (listed in ``signoff/pending``). A code-0 burst 20 ns after a code-31 burst now lies
+       within 1.03 MHz of the first at every corner (``burst``).
      - ``make settle`` (1 us packets at each corner's trimmed code), own row
-       ``trim_settling`` (``trim.drift_mhz``)
+       ``trim_settling`` (``trim.drift_mhz``), ``function_corners`` (``burst.ok``)
    * - V2
      - At ss and 83.5 C the step near 2.440 GHz was 12.6 MHz, and no code lay within 6 MHz.
      - high
@@ -228,8 +231,8 @@ Review of the revision
    * - W2
      - A 10 MHz step and 1 MHz of drift leave no margin under the 6 MHz limit.
      - high
-     - Drift held to 0.25 MHz from 25 ns after the enable edge. Met at tt, ss_hot and ff_hot
-       on the extracted core, missed at ss_cold and ff_hot_lv (V1).
+     - Drift held to 0.25 MHz from 25 ns after the enable edge. On the extracted core it is
+       met at four corners and missed by 4 kHz at tt (V1).
      - ``make settle``, own row ``trim_settling``
    * - W3
      - The step and reach targets need an untrimmed spread within 7 %, and the landed
