@@ -19,7 +19,7 @@ vdrive drive 0 dc 0 ac 1
 * real load: the divider with its switch, and the cascode gates of a running core
 vcorebuf core_buf 0 {vdd*on}
 vcoreoff core_off 0 {vdd*(1-on)}
-xcascode vddc 0 rail core_buf core_off 0 vcas nipox_cascode
+xcascode vddc 0 rail core_buf core_off 0 0 vcas nipox_cascode
 vcore core_on 0 {vdd*on}
 xosc vddc vddb 0 dp dn xp xn vgb vcas core_on vtune 0 0 0 0 0 g0 g1 g2 g3 g4 nipox_osc
 vtune vtune 0 0.9

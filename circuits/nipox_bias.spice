@@ -44,7 +44,7 @@ xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5
 .ends nipox_rail
 
 * cascode switch, divider, held decoupling and the charge for the cascode gates
-.subckt nipox_cascode VDDC VSS RAIL CORE_BUF CORE_OFF REF_B VCAS
+.subckt nipox_cascode VDDC VSS RAIL CORE_BUF CORE_OFF REF_B REF_OFF VCAS
 
 * switch and its driver
 xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.6 V; drives 1.5 mm of switch gates
@@ -69,13 +69,17 @@ xmonn on_r sw_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 xmonp on_r sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ strong, so at turn-on the precharge opens and the kick starts soon after the switch closes
 xmkbn kick_b on_r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ taper of about eight into the kick driver
 xmkbp kick_b on_r kbmid VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ off with on_r at the rail, above vddc
-xmkbq kbmid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
-xmkbr kick_b REF_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ static, power-down only
+xrkbd REF_B refd VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 45 kohm; with xckbd the nor sees the end of power-down about 25 ns late, so the plate is charged before the kick falls
+xmkbd refd REF_OFF VDDC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lifts the delayed enable within a few ns at the start of power-down, so only its end is late; thick, as its gate sits at vddb
+xckbd refd VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF beside the nor's gates
+xmkbq kbmid refd VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
+xmkbr kick_b refd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ static, power-down only
 xmkickn kick kick_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the kick node to ground after the switch has opened
 xmkickp kick kick_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=144 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises within about 1 ns into 12 pF, after the switch to the rail has closed
 xmflyr fly sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=90 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ ties the flying plate to the rail while the core runs; wide, so the kick's edge at ff lifts the plate less than a threshold above the rail
 xmflya fly on_r flymid VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ charges 12 pF to vddc within a 20 ns gap at ss_cold; conducts only once the switch to the rail has opened
 xmflyb flymid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=180 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ opens in power-down, when the rail and on_r fall to ground; hvt, as it then holds vddc, and three times as wide for the precharge at ss_cold
+xmflyoff fly REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ grounds the plate at power-down, so the kick's rise and the slow fall of the rail draw no vddc after the first tens of ns; thick, as the plate runs above the rail
 xcfly0 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ five give 12 pF, about ck (2 vddc - rail) = 9.6 pC at 1.14 V, the gates' charge
 xcfly1 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
 xcfly2 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
@@ -120,7 +124,7 @@ xsh4 VDDC VDDB VSS C4 c4_b c4_x c4_xb G4 nipox_shifter
 
 * bias rail and cascode divider
 xrail VDDB VSS IREF pgate REFEN ref_off rail rail nipox_rail
-xcascode VDDC VSS rail core_buf core_off ref_b VCAS nipox_cascode
+xcascode VDDC VSS rail core_buf core_off ref_b ref_off VCAS nipox_cascode
 
 * reference sink and mirrors
 xmref IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ four units at 5 uA each
