@@ -828,50 +828,131 @@ backwards (change 8); and the precharge devices must be wide enough to recharge 
 within a 20 ns gap at ss_cold (changes 5 and 8 reached 0.44 and 0.89 V). Thin devices
 serve, because the plate never leaves the range from VDDC to the rail.
 
+Power-down after a burst
+------------------------
+
+The system bench at tt in ``.ci/run`` on 5397cc1 failed its power-down check with 78.2 uA
+over 90 to 190 ns after PD (code 13), while the powerdown bench, which starts in
+power-down, read 3.04 uA at ff_hot on the same sources. A scratch command bench (a burst at
+code 15 from 1100 to 1140 ns after PD released, PD again at 1150 ns, the cascode nodes
+saved; not kept) showed the cause. In power-down the NOR parks the kick node at VDDC, and
+the flying plate, tied to the rail through its switch, falls with the rail. The rail
+carries 70 pF of thick oxide and falls through the divider's copy leg over about 200 ns,
+so as it fell the capacitor was charged from VDDC through the kick driver: 185 uA over
+50 to 100 ns after PD and 60 uA over 100 to 200 ns.
+
+Fix, in two steps on the same scratch bench. A thick nfet on ref_off now grounds the plate
+at power-down, so the capacitor takes its charge within the first 50 ns; VDDC then drew
+8.5 uA over 50 to 100 ns and 1.6 uA over 100 to 200 ns. But at the end of power-down the
+kick fell before the precharge had lifted the plate, and the plate went 0.57 V below
+ground, held there only by the new device's drain junction. The NOR now sees the end of
+power-down through 45 kohm and 0.45 pF (about 25 ns), while a thick nfet on ref_off lifts
+that input within a few ns at the start, and the NOR's pull-down is 3 um instead of 1 um.
+The plate then stays within 2 mV of ground at the release, and over 90 to 190 ns after PD
+the record reads 2.3 uA from VDDC and 2.0 uA from VDDB. The bursts themselves do not see
+the change: the delayed input is steady while the reference runs. On 7435a47 the system
+bench at tt (``signoff sim signoff/nipox.toml system --corner tt``) passes at code 13 with
+4.31 uA, and the powerdown bench at ff_hot reads 3.04 uA. About 2 uA of the system figure
+is a tail that decays to 0.6 uA by 250 ns after PD, half of it from VDDB; it has not been
+run down.
+
 Crossings on the extracted core
 -------------------------------
 
 ``make crossings`` ran the trim bench on 9be961e at the nine crossings of
 benches/crossings.toml, on the extracted core, beside other runs that shared the machine.
-Four crossings finished. At five the bench ran past its 40 minutes, and their figures
-below are the frequencies over 40 to 60 ns of the 60 ns bursts that the trim had recorded
-by then, read from its run folder with ``nipox.wave.frequency``. The start-up part of the
-target did not run, because make stops at the failed trim.
+Four crossings finished there, and five ran past the bench's 40 minutes, so that record
+was incomplete. The target ran again, whole, on 302d588 (flying capacitor, the same core
+and bank), with nothing else on the machine; its figures:
 
-+----------------+--------------+---------------+-----------------------------+-----------+
-| Crossing       | Code 0 (GHz) | Code 31 (GHz) | Trimmed code and error      | Eff. (%)  |
-+================+==============+===============+=============================+===========+
-| ss_cold_hv     | 2.5728       | 2.3326        | 17, 0.80 MHz                | 33.1      |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| ss_hot_hv      | 2.4983       | 2.2428        | 7, 2.57 MHz                 | 27.6      |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| ff_cold_hv     | 2.6305       | 2.4564        | 31, 16.49 MHz, flagged      | 35.9      |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| ff_cold_lv     | 2.6100       | 2.4387        | 31, 1.20 MHz                | 34.1      |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| ff_hot_caphigh | 2.5225       | 2.2605        | code 10 at -0.06 MHz        |           |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| ss_cold_caplow | 2.5972       | 2.4307        | code 29 at +1.31 MHz        |           |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| ss_hot_caplow  | 2.4959       | 2.3179        | code 10 at +0.32 MHz        |           |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| tt_hv          | 2.5599       | 2.3524        | code 18 at -0.89 MHz        |           |
-+----------------+--------------+---------------+-----------------------------+-----------+
-| tt_lv          | 2.5404       | 2.3347        | code 15 at +1.86 MHz        |           |
-+----------------+--------------+---------------+-----------------------------+-----------+
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| Crossing       | Code 0 (GHz) | Code 31 (GHz) | Trimmed code and error    | Drift     | Eff. (%)  | Start-up   |
+|                |              |               |                           | (MHz)     |           | (ns)       |
++================+==============+===============+===========================+===========+===========+============+
+| ss_cold_hv     | 2.5694       | 2.3240        | 16, 0.93 MHz              | 1.126     | 33.1      | 3.13       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| ss_hot_hv      | 2.4903       | 2.2395        | 6, 1.38 MHz               | 0.824     | 27.8      | 2.95       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| ff_cold_hv     | 2.6270       | 2.4486        | 31, 8.54 MHz, flagged     | 0.264     | 35.7      | 2.10       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| ff_cold_lv     | 2.6048       | 2.4297        | 29, 0.69 MHz              | 0.062     | 34.3      | 2.66       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| ff_hot_caphigh | 2.5141       | 2.2562        | 9, 2.18 MHz               | 1.467     | 28.1      | 3.51       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| ss_cold_caplow | 2.5909       | 2.4215        | 28, 2.38 MHz              | 0.029     | 32.6      | 5.04       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| ss_hot_caplow  | 2.4869       | 2.3136        | 8, 2.54 MHz               | 0.390     | 26.7      | 3.18       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| tt_hv          | 2.5537       | 2.3442        | 17, 3.00 MHz              | 0.582     | 31.1      | 2.67       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
+| tt_lv          | 2.5322       | 2.3261        | 14, 1.71 MHz              | 0.067     | 29.7      | 3.49       |
++----------------+--------------+---------------+---------------------------+-----------+-----------+------------+
 
-Code 0 reaches 2.460 GHz at every crossing, with 36 MHz to spare at ss_hot with res and
+Start-up is the worst of codes 0 and 31. Output power is at least 10.10 dBm (ss_hot_caplow).
+Code 0 reaches 2.460 GHz at every crossing, with 27 MHz to spare at ss_hot with res and
 cap low. Code 31 misses the 2.420 GHz own row at the three cold crossings with fast
-devices or low capacitance, and at ff, -40 C and the high supplies no code lies within
-6 MHz. Cold raises the frequency by about 100 MHz against ff_hot at code 31, more than the
-bank's range has to spare, so the range must grow or the temperature spread come down.
-These crossings are on the pending list.
+devices or low capacitance (ff_cold_hv, ff_cold_lv and ss_cold_caplow), and at ff, -40 C
+and the high supplies no code lies within 6 MHz. Cold raises the frequency by about
+100 MHz against ff_hot at code 31, more than the bank's range has to spare, so the range
+must grow or the temperature spread come down. The drift row's 0.25 MHz is missed at six
+crossings, worst 1.47 MHz at ff_hot_caphigh, and the four crossings at the high supplies
+are among them. A scratch 150 ns packet at code 15 at tt with VDDC 1.26 V and VDDB 1.98 V
+(on 7435a47, not kept) reads 0.496 MHz. Its rail is 15 mV above its final value 3 ns after
+the enable edge, because the flying capacitor's charge grows with VDDC, and is within 2 mV
+of it from 26 ns on, while the frequency over 4 ns windows still wanders by about 0.3 MHz.
+The cause is not yet found. Both misses are on the pending list.
+
+Mismatch runs the trim bench with five fixed seeds on the extracted core:
+``signoff sim benches/crossings.toml trim --corner tt --samples 5 -j 3`` on 302d588 and
+``signoff sim benches/crossings.toml trim --corner ss_hot --samples 5 -j 3`` on 7435a47.
+
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| Sample      | Code  | Code 0 (GHz) | Code 31 (GHz) | Error (MHz) | Drift (MHz)  | Eff. (%)   |
++=============+=======+==============+===============+=============+==============+============+
+| tt 1        | 14    | 2.5370       | 2.3310        | 2.45        | 0.169        |            |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| tt 2        | 13    | 2.5263       | 2.3216        | 0.94        | 0.085        |            |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| tt 3        | 17    | 2.5574       | 2.3470        | 0.62        | 0.341        |            |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| tt 4        | 11    | 2.5108       | 2.3114        | 1.32        | 0.113        |            |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| tt 5        | 15    | 2.5426       | 2.3341        | 0.21        | 0.180        |            |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| ss_hot 1    | 0     | 2.4375       | 2.1993        | 2.61        | 0.671        | 27.5       |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| ss_hot 2    | 3     | 2.4640       | 2.2191        | 0.89        | 0.398        | 26.7       |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| ss_hot 3    | 1     | 2.4513       | 2.2102        | 3.76        | 0.361        | 27.3       |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| ss_hot 4    | 6     | 2.4885       | 2.2314        | 0.06        | 0.304        | 25.5       |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+| ss_hot 5    | 4     | 2.4706       | 2.2209        | 0.78        | 0.282        | 26.4       |
++-------------+-------+--------------+---------------+-------------+--------------+------------+
+
+Every sample trims within the 6 MHz row, worst 3.76 MHz (ss_hot 3), and the trim passes
+all ten. Mismatch moves code 0 by a standard deviation of about 19 MHz at ss_hot, so two of
+the five samples there miss the 2.460 GHz reach (2.4375 and 2.4513 GHz) and sample 1 cannot
+reach 2.440 GHz at all. The drift row's 0.25 MHz is missed by every ss_hot sample and by
+tt 3. With the cold fast crossings above, the spread of code 0 and code 31 over corners,
+crossings and mismatch is wider than the bank's range, so both ends need a wider range or
+a smaller spread. Both misses are on the pending list.
 
 Long records
 ------------
 
-``make settle`` (1 us packets at each locked corner) and ``make pushing`` were started on
-9be961e beside the sign-off run and the crossings. The pushing bench ran past its 60
-minutes at both corners, having recorded only the first packet (2.42544 GHz at tt, code 16,
-VDDC 1.14 V), and the settle run was stopped during its 1 us packets to free the machine.
-Neither has a figure on the present sources, and ``make mismatch`` has not run on them.
+``make settle`` on 364ef79 records one 1 us packet at each locked corner's trimmed code and
+reads the frequency in windows from 25 ns to the end against its value over the last
+window. The worst offset after 25 ns was 0.315 MHz at tt (code 15), 0.113 at ss_cold
+(code 14), 0.321 at ss_hot (code 4) and 0.255 at ff_hot (code 14), each worst at 25 to
+35 ns, against the 0.25 MHz target. ff_hot_lv ran past the bench's 90 minutes there while
+other runs shared the machine; ``signoff sim signoff/nipox.toml settle --corner ff_hot_lv``
+on 7435a47 gives 0.159 MHz (code 10, worst at 35 ns). The three misses are the tail of the rail's
+recovery from the turn-on, which the 150 ns drift row (at most 0.232 MHz in the CI run on
+5397cc1) does not see in full.
+
+``make pushing`` on 364ef79 (150 ns packets at the trimmed code at both ends of each
+supply) gives +0.280 MHz/mV on VDDC and -0.041 MHz/mV on VDDB at tt (code 15), and
++0.365 and -0.079 at ff_hot_lv (code 10). The 0.05 MHz/mV target is missed on VDDC at both
+and on VDDB at the 1.62 V corner; the one attempt on VDDC so far, the varactor well moved to
+VDDB, is in "Pushing from VDDC".

@@ -158,11 +158,13 @@ detector with the core idle. The fifth locked corner, ff_hot_lv, comes from V4.
        node. The varactor gate resistor is 5 kohm. The VCAS decoupling is held behind a
        switch while the core is off, and a flying capacitor charged from VDDC gives the
        rail the cascode gates' charge at turn-on and takes nothing back at turn-off (design
-       notes, "Charge of the cascode gates at the enable edges"). On the extracted core the
-       trim bench on 364ef79 gives drift_mhz 0.254 at tt, 0.001 at ss_cold, 0.244 at
-       ss_hot, 0.196 at ff_hot and 0.104 at ff_hot_lv, so tt misses 0.25 MHz by 4 kHz
-       (listed in ``signoff/pending``). A code-0 burst 20 ns after a code-31 burst now lies
-       within 1.03 MHz of the first at every corner (``burst``).
+       notes, "Charge of the cascode gates at the enable edges"). On the extracted core,
+       ``.ci/run`` on 5397cc1 gives drift_mhz 0.205 at tt, 0.005 at ss_cold, 0.232 at
+       ss_hot, 0.232 at ff_hot and 0.133 at ff_hot_lv, and a code-0 burst 20 ns after a
+       code-31 burst lies within 0.84 MHz of the first at every corner (``burst``). Over
+       1 us, ``make settle`` on 364ef79 still finds 0.315 MHz at tt, 0.321 at ss_hot and
+       0.255 at ff_hot after 25 ns, so the 0.25 MHz target over a long packet is missed
+       (design notes, "Long records").
      - ``make settle`` (1 us packets at each corner's trimmed code), own row
        ``trim_settling`` (``trim.drift_mhz``), ``function_corners`` (``burst.ok``)
    * - V2
@@ -231,8 +233,9 @@ Review of the revision
    * - W2
      - A 10 MHz step and 1 MHz of drift leave no margin under the 6 MHz limit.
      - high
-     - Drift held to 0.25 MHz from 25 ns after the enable edge. On the extracted core it is
-       met at four corners and missed by 4 kHz at tt (V1).
+     - Drift held to 0.25 MHz from 25 ns after the enable edge. On the extracted core the
+       150 ns row is met at every corner (at most 0.232 MHz); over 1 us it is missed at
+       three corners (V1).
      - ``make settle``, own row ``trim_settling``
    * - W3
      - The step and reach targets need an untrimmed spread within 7 %, and the landed

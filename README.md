@@ -28,62 +28,69 @@ nipox_osc is drawn by layout/nipox_osc.py (60,861 um2, DRC clean in KLayout and 
 matched, `signoff run signoff/nipox_osc.toml`). Every figure below is from the whole macro
 with nipox_osc simulated from its extraction, all other blocks as schematic netlists. The
 sign-off tool labels such rows "on the schematic" because the other blocks are not drawn.
-The figures come from `signoff run signoff/nipox.toml` in `.ci/run` on a clean clone of
-commit 9be961e, and the Bench column names the bench of each. Each can be made alone with
-`signoff sim signoff/nipox.toml BENCH --corner CORNER`. The schematic column gives the last
-figure on the schematic, from the commit named, whose fixed tank capacitance took the place
-that the drawn wiring takes now.
+Unless a row names another run, the figures come from `signoff run signoff/nipox.toml` in
+`.ci/run` on a clean clone of commit 5397cc1, and the Bench column names the bench of each.
+Each can be made alone with `signoff sim signoff/nipox.toml BENCH --corner CORNER`. The
+power-down path of the flying capacitor changed after that run (design notes, "Power-down
+after a burst"); the change acts only at the power-down edges, and the two rows it touches
+name their own runs. The schematic column gives the last figure on the schematic, from the
+commit named, whose fixed tank capacitance took the place that the drawn wiring takes now.
 
 | Figure | Worst, extracted core | Where | Schematic | Limit | Bench |
 |---|---|---|---|---|---|
-| Output power after trim (dBm) | 9.60 | ss_hot, code 5 | 9.48 at ss_hot (306a9fe) | at least 7 | trim |
-| Drain efficiency after trim (%) | 26.2 | ss_hot, code 5 | 24.9 at ss_hot (306a9fe) | at least 22 (stretch 35) | trim |
-| Frequency error after trim (MHz) | 2.53 | tt, code 16 | 2.48 at tt (306a9fe) | at most 6 | trim |
-| Code 0, slowest (GHz) | 2.479 | ss_hot | 2.480 at ss_hot (306a9fe) | own row, at least 2.460 | trim |
-| Code 31, fastest (GHz) | 2.347 | ff_hot | 2.343 at tt (306a9fe) | own row, at most 2.420 | trim |
-| Step beside the trimmed code (MHz) | 7.67 | ss_hot, codes 5 and 6 | 7.65 at ss_hot (306a9fe) | own row, at most 10 | trim |
-| Drift, 25-40 ns against 130-150 ns (MHz) | 0.538 | ss_cold, code 15 | 0.748 at ff_hot_lv (306a9fe) | own row, at most 0.25 (pending) | trim |
-| Enabled DC power (mW) | 42.3 | tt | 43.8 at tt (306a9fe) | at most 60 at tt | trim |
-| Start-up, enable to 1 dB (ns) | 6.13 | ss_cold, code 31 | | at most 25 | startup |
-| Thin-oxide stress (V) | 1.815 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | 1.863 at ss_cold, code 0, VDDB 1.98 V (1f278e2) | at most 1.95 | stress |
-| Thick-oxide stress (V) | 2.911 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | | at most 5.5 | stress |
-| Power-down current (uA) | 3.06 | ff_hot | 2.56 at ff_hot (306a9fe) | at most 5 at ff_hot | powerdown |
-| Rail loop phase margin, divider on / off (deg) | 58.2 / 57.5 | ff_hot | | own rows, at least 45 | rail_loop |
+| Output power after trim (dBm) | 9.62 | ss_hot, code 4 | 9.48 at ss_hot (306a9fe) | at least 7 | trim |
+| Drain efficiency after trim (%) | 26.4 | ss_hot, code 4 | 24.9 at ss_hot (306a9fe) | at least 22 (stretch 35) | trim |
+| Frequency error after trim (MHz) | 2.78 | ff_hot, code 14 | 2.48 at tt (306a9fe) | at most 6 | trim |
+| Code 0, slowest (GHz) | 2.469 | ss_hot | 2.480 at ss_hot (306a9fe) | own row, at least 2.460 | trim |
+| Code 31, fastest (GHz) | 2.342 | ff_hot | 2.343 at tt (306a9fe) | own row, at most 2.420 | trim |
+| Step beside the trimmed code (MHz) | 7.75 | ss_hot, codes 3 and 4 | 7.65 at ss_hot (306a9fe) | own row, at most 10 | trim |
+| Drift, 25-40 ns against 130-150 ns (MHz) | 0.232 | ff_hot, code 14 | 0.748 at ff_hot_lv (306a9fe) | own row, at most 0.25 | trim |
+| Enabled DC power (mW) | 42.2 | tt | 43.8 at tt (306a9fe) | at most 60 at tt | trim |
+| Start-up, enable to 1 dB (ns) | 5.43 | ss_cold, code 31 | | at most 25 | startup |
+| Thin-oxide stress (V) | 1.804 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | 1.863 at ss_cold, code 0, VDDB 1.98 V (1f278e2) | at most 1.95 | stress |
+| Thick-oxide stress (V) | 2.889 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | | at most 5.5 | stress |
+| Power-down current (uA) | 3.04 | ff_hot (`signoff sim signoff/nipox.toml powerdown --corner ff_hot` on 7435a47) | 2.56 at ff_hot (306a9fe) | at most 5 at ff_hot | powerdown |
+| Rail loop phase margin, divider on / off (deg) | 63.8 / 56.0 | ff_hot | | own rows, at least 45 | rail_loop |
 | Reference start-up | starts, IREF 11.3 uA | ss_cold | | starts | refstart |
-| Burst function | 0 | ss_cold and ff_hot_lv | | 1 (pending) | burst |
-| Whole-macro system record | 0 | tt | | 1 at tt | system |
+| Burst function, code 0 again 20 ns after code 31 (MHz) | 1, -0.84 | ff_hot_lv | | 1, within 2 MHz | burst |
+| Whole-macro system record | 1; 4.31 uA 90 to 190 ns after PD | tt, code 13 (`signoff sim signoff/nipox.toml system --corner tt` on 7435a47) | | 1 at tt | system |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | ff_hot_lv | | stretch, at most -112 | pnoise |
 
-Per corner, on the extracted core (same run):
+Per corner, on the extracted core (same run on 5397cc1):
 
-| Corner | Code | Error (MHz) | Power (dBm) | Efficiency (%) | Code 0 / 31 (GHz) | Step (MHz) | Drift (MHz) | VPK idle / rise (V) | Start-up (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16 | 2.53 | 10.90 | 30.4 | 2.549 / 2.343 | 6.63 | 0.043 | 0.206 / 0.213 | 3.69 |
-| ss_cold | 15 | 0.87 | 10.34 | 31.6 | 2.554 / 2.320 | 7.33 | 0.538 | 0.135 / 0.231 | 6.13 |
-| ss_hot | 5 | 0.75 | 9.60 | 26.2 | 2.479 / 2.222 | 7.67 | 0.021 | 0.209 / 0.164 | 4.78 |
-| ff_hot | 15 | 0.05 | 11.44 | 28.6 | 2.526 / 2.347 | 5.80 | 0.176 | 0.287 / 0.190 | 3.03 |
-| ff_hot_lv | 12 | 1.90 | 10.22 | 26.8 | 2.507 / 2.326 | 5.74 | 0.309 | 0.261 / 0.149 | 3.82 |
+| Corner | Code | Error (MHz) | Power (dBm) | Efficiency (%) | Code 0 / 31 (GHz) | Step (MHz) | Drift (MHz) | VPK idle / rise (V) | Start-up (ns) | Repeat burst (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 0.31 | 10.91 | 30.6 | 2.542 / 2.334 | 6.72 | 0.205 | 0.206 / 0.214 | 2.96 | +0.64 |
+| ss_cold | 14 | 1.17 | 10.34 | 31.8 | 2.548 / 2.310 | 7.65 | 0.005 | 0.135 / 0.233 | 5.43 | +0.20 |
+| ss_hot | 4 | 2.27 | 9.62 | 26.4 | 2.469 / 2.221 | 7.75 | 0.232 | 0.209 / 0.166 | 3.86 | +0.29 |
+| ff_hot | 14 | 2.78 | 11.46 | 28.9 | 2.517 / 2.342 | 5.67 | 0.232 | 0.287 / 0.193 | 2.72 | -0.35 |
+| ff_hot_lv | 10 | 1.01 | 10.26 | 27.3 | 2.498 / 2.322 | 5.71 | 0.133 | 0.261 / 0.152 | 3.49 | -0.84 |
 
-The burst bench misses at ss_cold and ff_hot_lv, where a code-0 burst 20 ns after a
-code-31 burst lies +3.99 and -2.66 MHz from the first against 2 MHz, and the row is on the
-pending list (design notes, "Repeat burst after a short gap"). In the same run the system
-record at tt failed its power-down check at 5.07 uA, 90 to 190 ns after PD. The rail's
-pass device is now shut faster, and the system bench on the present sources
-(`signoff sim signoff/nipox.toml system --corner tt`) passes at code 15 with 2.38 uA and
-an error of 3.00 MHz. The next whole sign-off run is the check of that row. At tt the
-varactor moves a trimmed burst by +4.9 MHz at VTUNE 0.3 V and -7.2 MHz at 1.5 V.
+The repeat burst is a code-0 burst 20 ns after a code-31 burst, against the first code-0
+burst. The efficiency target of 28 % is missed at ss_hot and ff_hot_lv, and the stretch of
+35 % at every corner; the attempts are in the design notes. At tt the system record's
+varactor moves a trimmed burst by +4.53 MHz at VTUNE 0.3 V and -7.47 MHz at 1.5 V (the system
+run on 7435a47).
 
-Pushing was measured with the pushing bench (150 ns packets at the trimmed code at both
-ends of each supply) at tt on e2720f8, before the rail was raised to 1.49 V: +0.214 MHz/mV
-on VDDC and -0.043 MHz/mV on VDDB. At ff_hot_lv on the schematic of 306a9fe it was
-+0.344 and -0.085 MHz/mV. The 0.05 MHz/mV target is missed on VDDC at both and on VDDB at
-the 1.62 V corner. `make pushing` on the present sources did not finish within the
-bench's 60 minutes while other runs shared the machine, so it has no figure yet.
+The drift row holds a 150 ns packet. Over a 1 us packet, `make settle` on 364ef79 (the same
+core and rail, before the power-down changes) finds the frequency after 25 ns within 0.315
+MHz (tt, code 15), 0.113 (ss_cold), 0.321 (ss_hot) and 0.255 (ff_hot) of its value at 1 us,
+against the 0.25 MHz target, and the same bench on 7435a47 gives 0.159 MHz at ff_hot_lv
+(code 10).
+
+Pushing, `make pushing` on 364ef79 (150 ns packets at the trimmed code at both ends of each
+supply): +0.280 MHz/mV on VDDC and -0.041 MHz/mV on VDDB at tt (code 15), +0.365 and -0.079
+at ff_hot_lv (code 10). The 0.05 MHz/mV target is missed on VDDC at both and on VDDB at the
+1.62 V corner.
 
 The phase noise is a Leeson estimate from `.noise` of the core linearised at its operating
 point and the loaded Q of the tank with the core off, at code 0, because the kit gives an
 on-state thick bank switch negative thermal noise. Long records, the crossings of the
 corners and the mismatch runs are in doc/design_notes.rst with the commands that made them.
+Outside the locked corners, code 31 misses 2.420 GHz at the cold crossings with fast devices
+or low capacitance, code 0 misses 2.460 GHz in two of five mismatch samples at ss_hot, and
+the drift row is missed at six crossings and under mismatch. These stand in
+`signoff/pending` with their figures.
 
 ## Pins
 
