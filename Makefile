@@ -3,6 +3,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/nipox.toml
 export PYTHONPATH := $(CURDIR)
+# abc in yosys can hang under a long TMPDIR
+export TMPDIR := /tmp
 
 .PHONY: all setup rtl layout extract cases demo test pytest signoff pending settle pushing crossings mismatch clean
 
@@ -57,6 +59,14 @@ signoff:
 pending:
 	@cat signoff/pending
 
+# the control logic's stock OpenROAD flow, its work under build/flow
+.PHONY: flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK ?= $(CURDIR)/build/flow
+flow:
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK)
+
 # long records and extra corners, outside CI; their figures go in doc/design_notes.rst
 LOCKED := tt,ss_cold,ss_hot,ff_hot,ff_hot_lv
 CROSSINGS := ss_cold_caplow,ss_hot_caplow,ff_hot_caphigh,tt_lv,tt_hv,ss_cold_hv,ss_hot_hv,ff_cold_hv,ff_cold_lv
@@ -77,6 +87,34 @@ crossings: setup extract
 mismatch: setup extract
 	mkdir -p build
 	signoff sim benches/crossings.toml trim --corner tt,ss_hot --samples 5 -j 5 --out build/mismatch | tee build/mismatch.txt
+
+# datasheet figures outside CI
+.PHONY: standby plots
+PLOTS := build/plots
+
+standby: setup extract
+	mkdir -p build
+	signoff sim $(CONFIG) standby --corner $(LOCKED) -j 2 --out build/standby | tee build/standby.txt
+
+# start-up at code 31, the slowest code at ss_cold; the model and trim runs feed the other plots
+plots: setup extract
+	signoff sim $(CONFIG) startup --corner tt,ss_cold --at code=31 -j 2 --out $(PLOTS)/startup
+	signoff sim $(CONFIG) model --corner $(LOCKED) -j 2 --out $(PLOTS)/model
+	signoff sim $(CONFIG) trim --corner $(LOCKED) -j 2 --out $(PLOTS)/trim
+	$(PYTHON) doc/plots.py --startup $(PLOTS)/startup --model $(PLOTS)/model --trim $(PLOTS)/trim
+
+# the Verilog-A model, and production trim on model parts
+.PHONY: model trim-yield
+
+model: build/model/nipox_osc.osdi
+
+build/model/nipox_osc.osdi: model/nipox_osc.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+trim-yield: setup
+	mkdir -p build
+	$(PYTHON) benches/trim_yield.py --out build/trim_yield.txt
 
 clean:
 	rm -rf build
