@@ -17,9 +17,6 @@ CORE_WINDOW = (35e-9, 50e-9)
 EN_RISE = 1e-9
 STEP = 2e-12
 
-# bias pins of the core runs, held at the levels that nipox_bias is designed to give at tt
-VGB_V = 0.85
-VCAS_V = 1.47
 
 SOURCE = Path(__file__).resolve().parent.parent / "model" / "nipox_osc.va"
 
@@ -71,16 +68,16 @@ def tank_deck(run):
     return "\n".join(lines) + "\n"
 
 
-def core_deck(run, name, vddc):
+def core_deck(run, name, vddc, vgb, vcas):
     """Oscillator core and coils into the tester port, bias pins held, core_on rising at 1 ns."""
     vddb = run["vddb"]
     code_bits = sim.code_bits(CODE)
     lines = [f"* nipox core at {vddc} V, {run['corner'] or 'a corner'}"] + includes(run, top=False) + [
         f"vvddc vddc 0 {vddc}",
         f"vvddb vddb 0 {vddb}",
-        f"vvgb vgb_s 0 {VGB_V}",
+        f"vvgb vgb_s 0 {vgb:.4f}",
         "rvgb vgb_s vgb 10",
-        f"vvcas vcas_s 0 {VCAS_V}",
+        f"vvcas vcas_s 0 {vcas:.4f}",
         "rvcas vcas_s vcas 10",
         f"vcore core_s 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 100e-12:.4g} {vddc})",
         "rcore core_s core_on 50",
@@ -166,11 +163,21 @@ def main():
     varactor, _ = model.fit_varactor(sorted(tuning), [tuning[vt] for vt in sorted(tuning)], inductance)
     parameters = dict(model.FIXED, l_nh=inductance * 1e9, **fitted, **varactor)
 
-    # core runs
+    # whole macro, as the tester runs a burst
+    record = sim.run_deck(folder, "macro15", sim.macro_deck(
+        run, "macro15", vdd=vdd, vddb=run["vddb"], en=[(0, 0), (tester.EN_RISE, 1)], pd=[(0, 0)], trim=[(0, CODE)],
+        vtune=[(0, 0.9)], stop=tester.STOP, step=STEP, saves=sim.BURST_SAVES + ["v(xdut.vgb)", "v(xdut.vcas)"]),
+        sim.BURST_NAMES + ["vgb", "vcas"])
+    macro = sim.burst_figures(record, vdd, run["vddb"], *tester.WINDOW)
+    vgb = wave.mean_over(record["time"], record["vgb"], *tester.WINDOW)
+    vcas = wave.mean_over(record["time"], record["vcas"], *tester.WINDOW)
+
+    # core runs, the bias pins held where nipox_bias puts them at this corner, because VCAS
+    # moves the running capacitance by several MHz between corners
     core = {}
     for vddc in VDDCS:
         name = f"core{round(vddc * 1000)}"
-        table = sim.run_deck(folder, name, core_deck(run, name, vddc), ["vout", "ivddc"])
+        table = sim.run_deck(folder, name, core_deck(run, name, vddc, vgb, vcas), ["vout", "ivddc"])
         core[vddc] = waveform_figures(table, vddc, *CORE_WINDOW)
     c_off = model.capacitance_ff(parameters, CODE, running=False)
     parameters.update(model.fit_core(VDDCS, [core[v]["frequency_hz"] for v in VDDCS],
@@ -181,13 +188,6 @@ def main():
     table = sim.run_deck(folder, "model15", model_deck(run, "model15", osdi, parameters, vdd, tester.STOP),
                          ["vout", "ivddc"])
     modelled = waveform_figures(table, vdd, *tester.WINDOW)
-
-    # whole macro, as the tester runs a burst
-    record = sim.run_deck(folder, "macro15", sim.macro_deck(
-        run, "macro15", vdd=vdd, vddb=run["vddb"], en=[(0, 0), (tester.EN_RISE, 1)], pd=[(0, 0)], trim=[(0, CODE)],
-        vtune=[(0, 0.9)], stop=tester.STOP, step=STEP, saves=sim.BURST_SAVES + ["v(xdut.vgb)", "v(xdut.vcas)"]),
-        sim.BURST_NAMES + ["vgb", "vcas"])
-    macro = sim.burst_figures(record, vdd, run["vddb"], *tester.WINDOW)
 
     for code in range(model.CODES):
         print(f"fit code {code} {model.frequency_hz(parameters, code, vddc=vdd):.6e}")
@@ -213,8 +213,8 @@ def main():
     print(f"model_f15_ghz = {modelled['frequency_hz'] / 1e9:.6f}")
     print(f"macro_f15_ghz = {macro['frequency_hz'] / 1e9:.6f}")
     print(f"ferr_mhz = {abs(modelled['frequency_hz'] - macro['frequency_hz']) / 1e6:.4f}")
-    print(f"macro_vgb_v = {wave.mean_over(record['time'], record['vgb'], *tester.WINDOW):.4f}")
-    print(f"macro_vcas_v = {wave.mean_over(record['time'], record['vcas'], *tester.WINDOW):.4f}")
+    print(f"macro_vgb_v = {vgb:.4f}")
+    print(f"macro_vcas_v = {vcas:.4f}")
     print(f"pout_err_db = {abs(model_dbm - macro_dbm):.4f}")
     return 0
 
