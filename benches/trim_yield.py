@@ -13,7 +13,7 @@ SEED = 20240
 IDLE_VPK_V = 0.20
 BURST_VPK_V = 0.45
 
-# model fit at tt: signoff sim signoff/nipox.toml model --corner tt, working tree on bb336d7
+# model fit at tt: signoff sim signoff/nipox.toml model --corner tt on d16702d
 PARAMETERS = dict(
     model.FIXED,
     l_nh=2.70869,
@@ -23,13 +23,13 @@ PARAMETERS = dict(
     c_bit2_ff=34.3990,
     c_bit3_ff=68.8003,
     c_bit4_ff=137.567,
-    c_core_ff=344.458,
-    c_core_slope_ff_per_v=-374.356,
+    c_core_ff=343.496,
+    c_core_slope_ff_per_v=-375.418,
     c_var_ff=8.14685,
     v_var_v=0.895806,
     w_var_v=0.197097,
-    amp_v=1.10491,
-    amp_slope=0.926681,
+    amp_v=1.10184,
+    amp_slope=0.933992,
 )
 
 # code 0 and code 31 in Hz from the trim bench at the locked corners, CI run on 5397cc1
