@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .PHONY: all setup rtl layout extract cases demo test pytest signoff pending settle pushing crossings mismatch clean
 
-all: rtl
+all: rtl model
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

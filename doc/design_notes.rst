@@ -956,3 +956,67 @@ supply) gives +0.280 MHz/mV on VDDC and -0.041 MHz/mV on VDDB at tt (code 15), a
 +0.365 and -0.079 at ff_hot_lv (code 10). The 0.05 MHz/mV target is missed on VDDC at both
 and on VDDB at the 1.62 V corner; the one attempt on VDDC so far, the varactor well moved to
 VDDB, is in "Pushing from VDDC".
+
+Routed cells other than the simulated ones
+------------------------------------------
+
+Yosys maps rtl/nipox_ctrl.sv to an and2_0, a clkinv_1, a dlxtp_1 and a nand2b_1 beside the
+five code latches (the gate-level netlist of the logic bench), in place of the dlrtn_1,
+nand2_8, clkinv_16 and inv_2 that circuits/nipox_ctrl.spice holds for drive. Routed from the
+RTL, the block would not be the one that the macro benches simulate, and an and2 driving the
+0.15 pF on core_on was already too slow at ss_cold ("Slow core enable at ss_cold"). The flow now starts from
+rtl/nipox_ctrl_cells.sv, a structural netlist of the simulated cells, with every cell and net
+set dont_touch and the clock tree left out (the clock is deleted before CTS and the
+constraints are read again after it). The flow bench compares the routed netlist with that
+file instance by instance, and tests/test_flow.py compares the file with the SPICE netlist.
+``signoff sim signoff/nipox.toml flow`` routes nine cells with no difference.
+
+Setup slack of zero at the code latch
+-------------------------------------
+
+The first flow run reported a worst setup slack of exactly 0.00 ns, on TRIM into the code
+latches at the fast corner. TRIM arrives 2 ns before EN rises, while the latch is still
+transparent, and OpenSTA reports a path that borrows within its limit with zero slack. The
+report's borrowing section gives 47.80 ns borrowed of at most 49.91 ns, so the margin to the
+closing edge is 2.11 ns. The worst path that does not borrow is EN to core_on at the slow
+corner, with 0.45 ns against its 2 ns constraint. Nothing was changed, and the datasheet
+gives both figures.
+
+Logic bench blind to a burst that stopped early
+-----------------------------------------------
+
+The first co-simulation check judged each burst by its peak over the whole window and its
+frequency. Its tests showed three holes: a burst that stopped 6 ns before EN fell passed, a
+burst that never started raised an error from the frequency measurement instead of counting
+as a failure, and a record cut short at 50 ns of 70 ns passed. Each burst is now judged by its
+weakest 1 ns slice, a burst with no frequency counts as a failure, and a record that does not
+reach the end of the sequence fails the bench. The flow bench's readers had smaller holes of
+the same kind, found by the same tests: a tap cell written with an empty pin list, pins on a
+continuation line of the kit's cell SPICE, and a report that is not text. All are mended.
+
+Model frequency below the macro
+-------------------------------
+
+The first model bench held the core runs' bias pins at VGB 0.85 V and VCAS 1.47 V, the levels
+that nipox_bias is designed to give at tt. Over the locked corners the compiled model then
+ran up to 19.0 MHz from the whole macro at code 15 (ff_hot, 2.4505 against 2.4315 GHz), and
+its output power up to 0.234 dB, because the macro's VCAS sits at 1.545 V there and VCAS moves
+the running capacitance (``make plots`` on c8241d4). The core runs now hold the bias pins at the
+levels that the macro's own burst reads at the same corner. ``signoff sim signoff/nipox.toml
+model`` on d16702d at all five corners gives at most 0.072 dB, and the model now runs 3.0 to
+8.1 MHz below the macro at every corner (8.1 at ff_hot_lv, 6.6 at ff_hot, where it was 19.0).
+At ss_cold and ss_hot the offset grew, from 1.4 and 2.0 MHz, so the bias levels were not its
+only cause.
+
+What is left is the model running below the macro by about a trim step. The model follows its own
+core fit within about 1 MHz (2.4338 GHz against a core run of 2.4348 GHz at tt on c8241d4), so
+the offset lies between the core run, which drives the bank gates and code bits from ideal
+sources and has no detector or bias blocks beside it, and the macro. Its cause has not been
+found. The trim yield uses the model's curve shape scaled to each corner's code 0 and code 31
+frequencies, so the offset does not enter it.
+
+Against the trim bench's measured codes on c8241d4 the model's curve at each corner is within
+13 MHz except at ss_hot, code 31, where it runs 21.2 MHz high. The bank is fitted from AC runs
+with the core off, which give a span of 214 MHz from code 0 to 31 at ss_hot, while the running
+macro spans 248 MHz there (207.5 MHz at tt, where the two agree within 1.5 MHz). The bank's
+capacitance while the core runs has not been fitted.

@@ -22,6 +22,9 @@ bias. Enable switches only the footer and the cascode gate, so a burst starts fr
                  VTUNE -->+----------------------------------+
 ```
 
+The datasheet, doc/datasheet.md, gives the pins, timing and every figure with its corner,
+source and run, with the plots of the main curves.
+
 ## Results
 
 nipox_osc is drawn by layout/nipox_osc.py (60,861 um2, DRC clean in KLayout and Magic, LVS
@@ -55,6 +58,11 @@ commit named, whose fixed tank capacitance took the place that the drawn wiring 
 | Burst function, code 0 again 20 ns after code 31 (MHz) | 1, -0.84 | ff_hot_lv | | 1, within 2 MHz | burst |
 | Whole-macro system record | 1; 4.31 uA 90 to 190 ns after PD | tt, code 13 (`signoff sim signoff/nipox.toml system --corner tt` on 7435a47) | | 1 at tt | system |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | -119.9 | ff_hot_lv | | stretch, at most -112 | pnoise |
+| Model against transistors, output power (dB) | 0.072 | tt, code 15, 1.20 V (`signoff sim signoff/nipox.toml model --corner tt` on d16702d) | | at most 0.7 | model |
+| Failures of the logic benches | 0 | RTL, gates, cells and the model (`signoff sim signoff/nipox.toml logic` on c8241d4) | | 0 | logic |
+| Routing violations; setup and hold slack (ns) | 0; 0.00 and 0.27 | slow and fast Liberty, 5 % derate (`signoff sim signoff/nipox.toml flow` on c8241d4) | | 0; at least 0 | flow |
+| Standby current, EN and PD low (mA) | 1.64 (1.07 at tt) | ff_hot (`make standby` on c8241d4) | | none | standby |
+| Trim yield within 6 MHz, 1000 model parts | 100 %, worst 2.55 MHz | five corners with bank mismatch (`make trim-yield` on 1013503) | | | model |
 
 Per corner, on the extracted core (same run on 5397cc1):
 
@@ -112,13 +120,18 @@ high stays quiet until EN falls and rises again. TRIM must be stable before EN r
 ## Running it
 
 Two commands do all the set-up on a fresh machine with the SKY130 PDK under PDK_ROOT, ngspice,
-Icarus Verilog, Yosys, KLayout with its Python module, Magic, Netgen and the `signoff` command
-on the path:
+Icarus Verilog, Yosys, OpenVAF, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, KLayout
+with its Python module, Magic, Netgen and the `signoff` command on the path:
 
 ```
 make demo    # the whole macro trimmed and bursting at tt: code, frequency, power and efficiency
 make test    # the layout and its extraction, the pytest suite, then both sign-off runs
 ```
+
+Other targets: `make model` compiles the Verilog-A model, `make flow` routes the control logic,
+`make trim-yield` trims 1000 model parts, `make standby` records the standby current, and `make
+plots` runs the benches behind the datasheet's plots and draws them. `make settle`, `make
+pushing`, `make crossings` and `make mismatch` make the long records of the design notes.
 
 `signoff` is the sign-off command that the project needs. It is not part of the repository. Only
 its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the
@@ -129,10 +142,12 @@ pending list in `signoff/pending`, which `make test` prints before the run.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level `nipox.spice` |
-| rtl/ | the control logic in SystemVerilog |
-| benches/ | ngspice decks and the command benches |
+| rtl/ | the control logic in SystemVerilog, and the same logic cell for cell for the flow |
+| model/ | the Verilog-A model of the oscillator |
+| flow/ | the OpenROAD flow configuration and constraints of the control logic |
+| benches/ | ngspice decks, the command benches and the logic testbenches |
 | layout/ | the klayout.db script that draws nipox_osc, the script that renders its picture, and the finger merge of its extraction |
-| nipox/ | the production trim procedure and the waveform measurements |
+| nipox/ | the production trim procedure, the waveform measurements and the model's equations and fits |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the pytest suite and its cases |
-| doc/ | the design review table, the design notes and the picture of the nipox_osc layout |
+| tests/ | the pytest suite, its cases and the planted faults |
+| doc/ | the datasheet and its plots with their script, the design review table, the design notes and the picture of the nipox_osc layout |
