@@ -99,8 +99,8 @@ standby: setup extract
 # start-up at code 31, the slowest code at ss_cold; the model and trim runs feed the other plots
 plots: setup extract
 	signoff sim $(CONFIG) startup --corner tt,ss_cold --at code=31 -j 2 --out $(PLOTS)/startup
-	signoff sim $(CONFIG) model --corner $(LOCKED) -j 2 --out $(PLOTS)/model
-	signoff sim $(CONFIG) trim --corner $(LOCKED) -j 2 --out $(PLOTS)/trim
+	signoff sim $(CONFIG) model --corner $(LOCKED) -j 5 --out $(PLOTS)/model
+	signoff sim $(CONFIG) trim --corner $(LOCKED) -j 5 --out $(PLOTS)/trim
 	$(PYTHON) doc/plots.py --startup $(PLOTS)/startup --model $(PLOTS)/model --trim $(PLOTS)/trim
 
 # the Verilog-A model, and production trim on model parts

@@ -204,6 +204,11 @@ system simulation that needs the carrier closer must take it from the trim bench
 measured code 0 and code 31, so the offset does not enter it. The logic bench shows the
 compiled model's frequency within 0.23 MHz of the model's equations in Python (run B).
 
+The model's start-up is not fitted. Its turn-on kick brings the envelope within 1 dB of final
+0.85 ns after EN at tt and code 15, against 2.87 ns for the macro in the same bench (the model
+bench's records in the CI run on 65cb3a5), so start-up and the datasheet's timing are taken
+from the transistor benches, never from the model.
+
 Production trim was run on 1000 model parts (`make trim-yield`, run H), 200 at each locked
 corner, with each part's code-to-frequency steps spread by the standard deviation of the bank
 bench's 30 mismatch samples at tt. Every part trimmed within 6 MHz, the worst at 2.55 MHz at
