@@ -16,19 +16,19 @@ xmon OUT X_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.21
 .subckt nipox_rail VDDB VSS IREF PGATE REFEN REF_OFF RAIL SENSE
 
 * reference
-xmvrsrc vref PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ the w/l of a feed unit, about 12 uA; long, so its current hardly follows vddb
+xmvrsrc vref PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ the w/l of a feed unit, about 12 uA; long, so its current hardly follows vddb
 xrvref vref vref_d VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ the drop rises with iref and outweighs the falling diode voltage, so the hot corners get the higher rail
-xmvrdio vref_d vref_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ near weak inversion, tracks the pair threshold
+xmvrdio vref_d vref_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ near weak inversion, tracks the pair threshold
 xcvref vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, filters the reference
 
 * error amplifier
-xmtail tail IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=56 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 56 units give 280 uA
-xmina sink fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair in weak inversion, feedback side
-xminb gate vref tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair, reference side
-xmsink sink sink VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ load of the feedback side
-xmboost gate PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 125 uA of the pair current bypasses the diode, which raises the gain at the gate node
-xmdiode gate gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ diode of the pass mirror at about 8 uA
-xmpass RAIL gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=120 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ forty times the diode, saturated at vddb 1.62 V and ss_cold
+xmtail tail IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=56 mult=56 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ 56 units give 280 uA
+xmina sink fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair in weak inversion, feedback side
+xminb gate vref tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ input pair, reference side
+xmsink sink sink VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ load of the feedback side
+xmboost gate PGATE VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 125 uA of the pair current bypasses the diode, which raises the gain at the gate node
+xmdiode gate gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ diode of the pass mirror at about 8 uA
+xmpass RAIL gate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=120 mult=120 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ forty times the diode, saturated at vddb 1.62 V and ss_cold
 xmpassoff gate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ shuts the 1.2 mm pass device within a few ns of power-down, so it does not feed the rail while the rail empties
 xmrailoff RAIL REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ empties the 80 pF on the rail within about 30 ns of power-down
 
@@ -40,25 +40,25 @@ xrline0 line line0 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ about 10 uA from 
 xrline1 line0 line1 VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ line path unit
 xrline2 line1 fb VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ line path unit
 xcff SENSE fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ cancels the pole of the divider and the pair's input
-xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 70 pF of thick oxide, carries the cascode turn-on and sets the dominant pole
+xcrail VSS RAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 m=120 mult=120 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ about 70 pF of thick oxide, carries the cascode turn-on and sets the dominant pole
 .ends nipox_rail
 
 * cascode switch, divider, held decoupling and the charge for the cascode gates
 .subckt nipox_cascode VDDC VSS RAIL CORE_BUF CORE_OFF REF_B REF_OFF VCAS
 
 * switch and its driver
-xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.6 V; drives 1.5 mm of switch gates
-xmswup sw_gate CORE_BUF RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ vsg of 0.3 V or less while the core runs; opens the switches at turn-off
-xmsw vtop sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ a few ohms with the full rail on its gate, so vcas follows the switch gate within about 1 ns
+xmswdown sw_gate CORE_BUF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=16 mult=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ thin, the rail keeps every terminal under 1.6 V; drives 1.5 mm of switch gates
+xmswup sw_gate CORE_BUF RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=8 mult=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ vsg of 0.3 V or less while the core runs; opens the switches at turn-off
+xmsw vtop sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 mult=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ a few ohms with the full rail on its gate, so vcas follows the switch gate within about 1 ns
 
 * divider
-xrtop vtop VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=10 $ about 10 ohm, the top leg
+xrtop vtop VCAS VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=10 mult=10 $ about 10 ohm, the top leg
 xrbot0 VCAS vbot VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ about 2.6 kohm, two in series set vcas at 0.99 of the rail with 0.27 mA
 xrbot1 vbot VSS VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ bottom leg unit
-xmvcasoff VCAS CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ discharges vcas in a few ns
+xmvcasoff VCAS CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=6 mult=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ discharges vcas in a few ns
 
 * the rail carries the divider's current in standby too, so the enable steps no load onto it
-xmdummy dummy CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ about 30 ohm, small against the leg
+xmdummy dummy CORE_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=2 mult=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ about 30 ohm, small against the leg
 xrdummy0 RAIL dummy_mid VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of the bottom leg
 xrdummy1 dummy_mid dummy VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of the bottom leg
 
@@ -66,20 +66,20 @@ xrdummy1 dummy_mid dummy VSS sky130_fd_pr__res_high_po w=5.73 l=45.6 $ copy of t
 * stacked on the rising kick node and tied to the rail while the core runs, so the rail
 * takes the gates' charge from vddc at each turn-on and gives nothing back at turn-off
 xmonn on_r sw_gate VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ rail-level copy of the enable; small, so at turn-off it falls only once the switch to the rail has opened
-xmonp on_r sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ strong, so at turn-on the precharge opens and the kick starts soon after the switch closes
-xmkbn kick_b on_r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ taper of about eight into the kick driver
-xmkbp kick_b on_r kbmid VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ off with on_r at the rail, above vddc
+xmonp on_r sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=4 mult=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ strong, so at turn-on the precharge opens and the kick starts soon after the switch closes
+xmkbn kick_b on_r VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ taper of about eight into the kick driver
+xmkbp kick_b on_r kbmid VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ off with on_r at the rail, above vddc
 xrkbd REF_B refd VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 45 kohm; with xckbd the nor sees the end of power-down about 25 ns late, so the plate is charged before the kick falls
 xmkbd refd REF_OFF VDDC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lifts the delayed enable within a few ns at the start of power-down, so only its end is late; thick, as its gate sits at vddb
 xckbd refd VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF beside the nor's gates
-xmkbq kbmid refd VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
+xmkbq kbmid refd VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ with xmkbr a nor: in power-down kick_b is low and the kick node high, so the 1 mm driver holds no voltage and leaks nothing
 xmkbr kick_b refd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ static, power-down only
-xmkickn kick kick_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the kick node to ground after the switch has opened
-xmkickp kick kick_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=144 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises within about 1 ns into 12 pF, after the switch to the rail has closed
-xmflyr fly sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=90 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ ties the flying plate to the rail while the core runs; wide, so the kick's edge at ff lifts the plate less than a threshold above the rail
-xmflya fly on_r flymid VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ charges 12 pF to vddc within a 20 ns gap at ss_cold; conducts only once the switch to the rail has opened
-xmflyb flymid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=180 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ opens in power-down, when the rail and on_r fall to ground; hvt, as it then holds vddc, and three times as wide for the precharge at ss_cold
-xmflyoff fly REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ grounds the plate at power-down, so the kick's rise and the slow fall of the rail draw no vddc after the first tens of ns; thick, as the plate runs above the rail
+xmkickn kick kick_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ returns the kick node to ground after the switch has opened
+xmkickp kick kick_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=144 mult=144 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rises within about 1 ns into 12 pF, after the switch to the rail has closed
+xmflyr fly sw_gate RAIL RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=90 mult=90 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ ties the flying plate to the rail while the core runs; wide, so the kick's edge at ff lifts the plate less than a threshold above the rail
+xmflya fly on_r flymid VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 mult=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ charges 12 pF to vddc within a 20 ns gap at ss_cold; conducts only once the switch to the rail has opened
+xmflyb flymid REF_B VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=180 mult=180 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ opens in power-down, when the rail and on_r fall to ground; hvt, as it then holds vddc, and three times as wide for the precharge at ss_cold
+xmflyoff fly REF_OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ grounds the plate at power-down, so the kick's rise and the slow fall of the rail draw no vddc after the first tens of ns; thick, as the plate runs above the rail
 xcfly0 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ five give 12 pF, about ck (2 vddc - rail) = 9.6 pC at 1.14 V, the gates' charge
 xcfly1 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
 xcfly2 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
@@ -87,7 +87,7 @@ xcfly3 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
 xcfly4 fly kick sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ flying unit
 
 * decoupling held at its level while the core is off, so neither edge moves its charge through the rail
-xmhold hold sw_gate VCAS RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as wide as the switch, a few ohms in series with the decoupling
+xmhold hold sw_gate VCAS RAIL sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=60 mult=60 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as wide as the switch, a few ohms in series with the decoupling
 xrhold RAIL hold VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm, holds the plate near the rail against the switch leakage in a long standby
 xcvcas0 hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ four give 8.3 pF against m2 cgd
 xcvcas1 hold VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ decap unit
@@ -103,11 +103,11 @@ xmrefoff_p ref_off ref_x VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0
 xmrefoff_n ref_off ref_x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ static load only
 
 * cascode enable
-xmicore1n core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ falling core_b starts the turn-on
+xmicore1n core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ falling core_b starts the turn-on
 xmicore1p core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ rising core_b starts the turn-off
-xmicore2n core_buf core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ turns the switch off
-xmicore2p core_buf core_b core_vdd VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=12 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rising edge sets the turn-on delay
-xmheader core_vdd ref_b VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ hvt header, cuts the buffer leakage in power-down
+xmicore2n core_buf core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ turns the switch off
+xmicore2p core_buf core_b core_vdd VDDC sky130_fd_pr__pfet_01v8 w=7 l=0.15 m=12 mult=12 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ rising edge sets the turn-on delay
+xmheader core_vdd ref_b VDDC VDDC sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 m=6 mult=6 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ hvt header, cuts the buffer leakage in power-down
 xcreserve0 core_vdd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF a unit, supplies the buffer edge
 xcreserve1 core_vdd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ reservoir unit
 xcreserve2 core_vdd VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ reservoir unit
@@ -127,17 +127,17 @@ xrail VDDB VSS IREF pgate REFEN ref_off rail rail nipox_rail
 xcascode VDDC VSS rail core_buf core_off ref_b ref_off VCAS nipox_cascode
 
 * reference sink and mirrors
-xmref IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ four units at 5 uA each
-xmfeed pgate IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ five units give 25 uA
-xmipk IPK IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ two units give the 10 uA bleed
+xmref IREF IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ four units at 5 uA each
+xmfeed pgate IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ five units give 25 uA
+xmipk IPK IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ two units give the 10 uA bleed
 xmirefoff IREF ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds every mirror gate off in power-down
 
 * gate bias replica
-xmpd pgate pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ two units take the 25 uA feed
-xmpv VGB pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 32 units give 400 uA, so vgb is about 250 ohm
+xmpd pgate pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ two units take the 25 uA feed
+xmpv VGB pgate VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=32 mult=32 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ 32 units give 400 uA, so vgb is about 250 ohm
 xmpgoff pgate REFEN VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ turns the feed, the rail reference and the boost source off within a few ns of power-down
-xmreplica VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 50 ua a unit sets vgb at 0.84 v at tt for the core
+xmreplica VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 50 ua a unit sets vgb at 0.84 v at tt for the core
 xmvgboff VGB ref_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ empties the 16 pF on vgb within 20 ns of power-down
 xcvgb VGB VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3 pF against gate kickback
-xcvgbmos VSS VGB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ about 13 pF of gate oxide, takes the charge that the switch gates draw as the swing grows
+xcvgbmos VSS VGB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 m=60 mult=60 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ about 13 pF of gate oxide, takes the charge that the switch gates draw as the swing grows
 .ends nipox_bias

@@ -16,10 +16,10 @@ xp OUT IN VDDC VDDC sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 .subckt nipox_osc VDDC VDDB VSS DP DN XP XN VGB VCAS CORE_ON VTUNE C0 C1 C2 C3 C4 G0 G1 G2 G3 G4
 
 * switch pair and cascodes
-xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ 600 um, a few ohms at full gate swing; shared diffusions
-xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ mirror of m1p
-xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 2 mm, because vcas from the 1.49 V rail leaves about 0.7 V of overdrive
-xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ mirror of m2p
+xm1p sp gp tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 mult=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ 600 um, a few ohms at full gate swing; shared diffusions
+xm1n sn gn tail VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 mult=120 ad=0.73 as=0.73 pd=5.3 ps=5.3  $ mirror of m1p
+xm2p DP VCAS sp VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 mult=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ thick, carries the drain peak; 2 mm, because vcas from the 1.49 V rail leaves about 0.7 V of overdrive
+xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 mult=200 ad=1.45 as=1.45 pd=10.3 ps=10.3  $ mirror of m2p
 
 * cross feedback and gate bias
 xcfp DP gn sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pf against the m1 gate, gate swing about 2/3 of the drain
@@ -28,17 +28,17 @@ xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ about 1.4 kohm, 40 tim
 xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ mirror of xrgp
 
 * footer and its taper
-xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 m=400 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 3 mm in fingers of 7.5 um, so the row keeps the core width, the tail stays near 20 mv at ss and 85 c; 2 mm cost 0.3 mw more
-xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 pf on the logic buffer
-xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width for equal edges
-xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of about four into the footer gate
-xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=64 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width; the footer gate reaches 90 % about 3.7 ns after the EN edge at ss_cold, inside the start-up budget
+xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 m=400 mult=400 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 3 mm in fingers of 7.5 um, so the row keeps the core width, the tail stays near 20 mv at ss and 85 c; 2 mm cost 0.3 mw more
+xtapern1 core_b CORE_ON VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.1 pf on the logic buffer
+xtaperp1 core_b CORE_ON VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width for equal edges
+xtapern2 footer_gate core_b VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ taper of about four into the footer gate
+xtaperp2 footer_gate core_b VDDC VDDC sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=64 mult=64 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ twice the n width; the footer gate reaches 90 % about 3.7 ns after the EN edge at ss_cold, inside the start-up budget
 
 * varactors behind coupling capacitors
 xccvp DP vgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 ff, gate swings about 0.5 v when depleted and 0.15 v when inverted
 xccvn DN vgn sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ mirror of xccvp
-xvarp VTUNE vgp VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ well on vddc so the gate never reaches accumulation; inversion edge near vtune 1 v
-xvarn VTUNE vgn VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
+xvarp VTUNE vgp VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ well on vddc so the gate never reaches accumulation; inversion edge near vtune 1 v
+xvarn VTUNE vgn VTUNE VDDC sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ mirror of xvarp
 xrvp vgp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, gate held at 0 v and back from the pumped shift within 10 ns
 xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ mirror of xrvp
 

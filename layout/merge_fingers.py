@@ -76,7 +76,7 @@ def merge(lines):
             area_d, area_s = group["area"][first] / n, group["area"][second] / n
             perim_d, perim_s = group["perimeter"][first] / n, group["perimeter"][second] / n
         out.append(f"Xm{index} {first} {gate} {second} {body} {model} ad={area_d:.4g} pd={perim_d:.4g} "
-                   f"as={area_s:.4g} ps={perim_s:.4g} w={width} l={length} m={n}")
+                   f"as={area_s:.4g} ps={perim_s:.4g} w={width} l={length} m={n} mult={n}")
         index += 1
     return out
 

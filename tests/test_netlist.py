@@ -1,9 +1,14 @@
+import re
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from nipox import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
 
 TEXT = """
 * two levels
@@ -62,3 +67,34 @@ def test_cut_raw_fails(tmp_path):
         netlist.read_raw(broken)
     with pytest.raises(netlist.NetlistError):
         netlist.read_raw(tmp_path / "absent.raw")
+
+
+# the kit scales mismatch by 1/sqrt(l w mult), and an instance's m leaves mult at 1
+KIT_DEVICE = re.compile(r"^x\S*\s.*\bsky130_fd_pr__\w+", re.I)
+
+
+def multipliers(line):
+    words = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
+    return words.get("m"), words.get("mult")
+
+
+def test_every_multiplied_kit_device_carries_mult():
+    lines = [line.split("$")[0] for path in sorted((ROOT / "circuits").glob("*.spice"))
+             for line in path.read_text().splitlines() if KIT_DEVICE.match(line)]
+    multiplied = [line for line in lines if multipliers(line)[0] is not None]
+    assert len(multiplied) > 40
+    for line in multiplied:
+        m, mult = multipliers(line)
+        assert mult == m, line
+
+
+def test_merged_fingers_carry_mult(tmp_path):
+    source = tmp_path / "flat.spice"
+    source.write_text(".subckt core d g s\n"
+                      + "".join(f"X{i} d g s s sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15\n" for i in range(3))
+                      + "X9 d g s s sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15 m=2\n.ends\n")
+    target = tmp_path / "merged.spice"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(source), str(target)], check=True)
+    devices = [line for line in target.read_text().splitlines() if KIT_DEVICE.match(line)]
+    assert len(devices) == 1
+    assert multipliers(devices[0]) == ("5", "5")
