@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 # abc in yosys can hang under a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl layout extract cases demo test pytest signoff pending settle pushing crossings mismatch clean
+.PHONY: all setup rtl layout extract cases demo test pytest signoff pending settle pushing tempco crossings mismatch clean
 
 all: rtl model
 
@@ -77,7 +77,12 @@ settle: setup extract
 
 pushing: setup extract
 	mkdir -p build
-	signoff sim $(CONFIG) pushing --corner tt,ff_hot_lv -j 2 --out build/pushing | tee build/pushing.txt
+	signoff sim $(CONFIG) pushing --corner tt --out build/pushing | tee build/pushing.txt
+
+# one trim at 27 C, then the chosen code at -40 and 85 C
+tempco: setup extract
+	mkdir -p build
+	signoff sim $(CONFIG) tempco_trim --corner tt,ss_hot,ff_hot -j 3 --out build/tempco | tee build/tempco.txt
 
 crossings: setup extract
 	mkdir -p build

@@ -53,18 +53,20 @@ def pwl(points):
     return "pwl(" + " ".join(words) + ")"
 
 
-def macro_deck(run, name, *, vdd, vddb, en, pd, trim, vtune, stop, step, saves, seed=True):
+def macro_deck(run, name, *, vdd, vddb, en, pd, trim, vtune, stop, step, saves, seed=True, temp=None):
     """A deck of the whole macro in its tester fixture.
 
     en, pd and vtune are lists of (time, level); trim is a list of (time, code). The pins are
     driven through the fixture's source impedances. step is the largest time step; results
-    are written at the simulator's own steps.
+    are written at the simulator's own steps. temp, if given, follows the corner's header,
+    and the later .temp is the one that the models see.
     """
     codes = [(moment, code_bits(code)) for moment, code in trim]
     lines = [
         f"* nipox {name} at {run['corner'] or 'a corner'}",
         f'.include "{run["header"]}"',
         f'.include "{run["netlist"]}"',
+        *([f".temp {temp:g}"] if temp is not None else []),
         f'.include "{ROOT / "circuits" / "nipox.spice"}"',
         f'.include "{ROOT / "benches" / "fixture.spice"}"',
         f"vvddc vddc 0 {vdd}",

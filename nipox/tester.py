@@ -11,8 +11,8 @@ IDLE_WINDOW = (0.2e-9, 0.9e-9)
 class Tester:
     """Runs bursts at a code and keeps what each one read, for one corner."""
 
-    def __init__(self, run, step=2e-12):
-        self.run, self.step = run, step
+    def __init__(self, run, step=2e-12, temp=None):
+        self.run, self.step, self.temp = run, step, temp
         self.bursts = {}
         self.idle_vpk = None
 
@@ -22,7 +22,7 @@ class Tester:
         return sim.run_deck(run["folder"], name, sim.macro_deck(
             run, name, vdd=run["vdd"], vddb=run["vddb"],
             en=[(0, 0), (EN_RISE, 1)], pd=[(0, 0)], trim=[(0, code)], vtune=[(0, 0.9)],
-            stop=stop, step=self.step, saves=sim.BURST_SAVES), sim.BURST_NAMES)
+            stop=stop, step=self.step, saves=sim.BURST_SAVES, temp=self.temp), sim.BURST_NAMES)
 
     def figures(self, table, start, stop):
         return sim.burst_figures(table, self.run["vdd"], self.run["vddb"], start, stop)
