@@ -91,7 +91,7 @@ crossings: setup extract
 
 mismatch: setup extract
 	mkdir -p build
-	signoff sim benches/crossings.toml trim --corner tt,ss_hot --samples 5 -j 5 --out build/mismatch | tee build/mismatch.txt
+	signoff sim benches/crossings.toml trim --corner tt,ss_hot,ff_cold_hv --samples 5 -j 5 --out build/mismatch | tee build/mismatch.txt
 
 # datasheet figures outside CI
 .PHONY: standby plots

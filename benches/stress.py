@@ -19,9 +19,9 @@ def main():
 
     deck = sim.macro_deck(
         run, "stress", vdd=vdd, vddb=vddb,
-        en=[(0, 0), (1e-9, 1), (55e-9, 0)], pd=[(0, 0), (65e-9, 1), (72e-9, 0)],
-        trim=[(0, code)], vtune=[(0, 0.9), (20e-9, 0.9), (20.1e-9, 0.3), (32e-9, 0.3), (32.1e-9, 1.5), (45e-9, 1.5), (45.1e-9, 0.9)],
-        stop=80e-9, step=2e-12, saves=[])
+        en=[(0, 0), (1e-9, 1), (40e-9, 0)], pd=[(0, 0), (48e-9, 1), (54e-9, 0)],
+        trim=[(0, code)], vtune=[(0, 0.9), (15e-9, 0.9), (15.1e-9, 0.3), (24e-9, 0.3), (24.1e-9, 1.5), (33e-9, 1.5), (33.1e-9, 0.9)],
+        stop=60e-9, step=2e-12, saves=[])
     folder = run["folder"]
     (folder / "stress.sp").write_text(deck)
     sim.run_ngspice(folder, "stress")
