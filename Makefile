@@ -101,12 +101,15 @@ standby: setup extract
 	mkdir -p build
 	signoff sim $(CONFIG) standby --corner $(LOCKED) -j 2 --out build/standby | tee build/standby.txt
 
-# start-up at code 31, the slowest code at ss_cold; the model and trim runs feed the other plots
-plots: setup extract
+# start-up at code 31, the slowest code at ss_cold; the model and trim runs feed the other plots,
+# and make tempco's runs the trimmed curves over temperature
+plots: setup extract tempco
 	signoff sim $(CONFIG) startup --corner tt,ss_cold --at code=31 -j 2 --out $(PLOTS)/startup
 	signoff sim $(CONFIG) model --corner $(LOCKED) -j 5 --out $(PLOTS)/model
 	signoff sim $(CONFIG) trim --corner $(LOCKED) -j 5 --out $(PLOTS)/trim
-	$(PYTHON) doc/plots.py --startup $(PLOTS)/startup --model $(PLOTS)/model --trim $(PLOTS)/trim
+	signoff sim $(CONFIG) tempco --corner tt,ss_hot,ff_hot -j 3 --out $(PLOTS)/tempco
+	$(PYTHON) doc/plots.py --startup $(PLOTS)/startup --model $(PLOTS)/model --trim $(PLOTS)/trim \
+		--tempco $(PLOTS)/tempco --tempco-trim build/tempco
 
 # the Verilog-A model, and production trim on model parts
 .PHONY: model trim-yield

@@ -1020,3 +1020,33 @@ Against the trim bench's measured codes on c8241d4 the model's curve at each cor
 with the core off, which give a span of 214 MHz from code 0 to 31 at ss_hot, while the running
 macro spans 248 MHz there (207.5 MHz at tt, where the two agree within 1.5 MHz). The bank's
 capacitance while the core runs has not been fitted.
+
+Mismatch of one finger on multiplied devices
+--------------------------------------------
+
+The kit scales every device's mismatch by 1/sqrt(l w mult), and an instance's m leaves mult at
+1. Each device written with m (switches, cascodes, footer, the rail's pass device, the mirrors)
+therefore drew the mismatch of a single finger for the whole device, in the circuits and in the
+finger-merged extraction alike. Every multiplied kit device now carries mult equal to m, and
+layout/merge_fingers.py writes mult beside the merged count. tests/test_netlist.py checks both.
+LVS of nipox_osc matches with mult added (`signoff run signoff/nipox_osc.toml` on 67b9400).
+
+The fix narrows the spread less than expected. Code 0 at ss_hot in a 60 ns burst over the five
+fixed seeds ran 2.4429 to 2.4816 GHz without mult and 2.4317 to 2.4818 GHz with it (scratch
+decks of the whole macro on the extracted core of 67b9400, not kept). The low sample (seed 3)
+holds the bias rail at 1.5709 V in standby against 1.4645 V in seed 1, and its running VCAS sits
+105 mV above seed 1 for 44 MHz less. With the mismatch of nipox_ref's devices taken out (their
+mult raised to 1e9, which moves nothing but the mismatch), seed 3's rail falls to 1.4965 V, and
+with the mirrors of nipox_bias taken out as well to 1.5032 V, the nominal level. The rail's own
+amplifier and reference devices move it by 1 mV. The spread of the end codes with mismatch is
+thus set by the beta-multiplier's current, which the rail's reference resistor turns into
+volts, and by the steep fall of the frequency with VCAS.
+
+Temperature set after the corner header
+---------------------------------------
+
+The tempco bench writes its own .temp after the corner's header, which holds the corner's
+temperature. An nfet_01v8 (w 5, l 0.15, 0.6 V on gate and drain) and a res_high_po (w 0.35,
+l 10, 1 V) under the tt header followed by .temp 85 drew 5.31327 and 88.8517 uA, exactly what
+they draw under a header written for 85 C alone, and 2.35225 and 91.6360 uA without the later
+line. The later setting is the one that the models see.

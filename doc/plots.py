@@ -19,6 +19,8 @@ STARTUP_SPAN = (-1, 20)
 SIZE = (6, 4)
 DPI = 100
 MEASURED = re.compile(r"measured code (\d+): (\S+) GHz, vpk (\S+) V")
+AT_TEMPERATURE = re.compile(r"code (\d+) at ([+-]\d+) C: (\S+) GHz, (\S+) MHz")
+BAND_GHZ = (2.400, 2.4835)
 
 
 class PlotError(RuntimeError):
@@ -142,6 +144,27 @@ def read_measured(text):
     return sorted(found.items())
 
 
+def read_temperatures(text):
+    """(code, [(temperature, frequency in Hz)]) from the tempco bench's log, in temperature order."""
+    found, codes = {}, set()
+    for line in text.splitlines():
+        if not line.startswith("code ") or " at " not in line:
+            continue
+        match = AT_TEMPERATURE.fullmatch(line.strip())
+        try:
+            code, temperature, frequency = int(match[1]), int(match[2]), float(match[3]) * 1e9
+            float(match[4])
+        except (TypeError, ValueError):
+            raise wave.MeasureError(f"cannot read the line {line.strip()!r}") from None
+        if temperature in found or not frequency > 0:
+            raise wave.MeasureError(f"the line {line.strip()!r} repeats a temperature or holds no frequency")
+        found[temperature] = frequency
+        codes.add(code)
+    if len(found) < 3 or len(codes) != 1:
+        raise wave.MeasureError(f"three temperatures at one code are needed, {len(found)} found at {len(codes)} codes")
+    return codes.pop(), sorted(found.items())
+
+
 def read_figure(text, name):
     values = _rows(text, f"{name} =", 1)
     if len(values) != 1:
@@ -253,15 +276,40 @@ def plot_vddc(models, path):
     _save(pyplot, figure, path)
 
 
+def plot_temperature(fixed, trimmed, path):
+    if not (fixed or trimmed):
+        raise PlotError("no tempco run to plot")
+    pyplot, figure, axes = _figure()
+    axis = axes[0]
+    for index, corner in enumerate(dict.fromkeys([*fixed, *trimmed])):
+        for runs_at, style, what in ((trimmed, "o-", "trimmed at 27 C"), (fixed, "s--", "code")):
+            if corner not in runs_at:
+                continue
+            code, points = runs_at[corner]
+            temperatures, frequencies = zip(*points)
+            label = f"{corner}, {what} {code}" if what == "code" else f"{corner}, {what} (code {code})"
+            axis.plot(temperatures, np.array(frequencies) / 1e9, style, color=f"C{index}", markersize=4, label=label)
+    for edge in BAND_GHZ:
+        axis.axhline(edge, color="C3", linestyle=":", linewidth=1)
+    axis.axhline(TARGET_GHZ, color="0.4", linestyle=":", linewidth=1)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.legend(fontsize="small")
+    axis.grid(alpha=0.3)
+    _save(pyplot, figure, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--startup", nargs="+", help="signoff sim --out folders of the startup bench")
     parser.add_argument("--model", nargs="+", help="signoff sim --out folders of the model bench")
     parser.add_argument("--trim", nargs="+", help="signoff sim --out folders of the trim bench, marked on the code plot")
+    parser.add_argument("--tempco", nargs="+", help="signoff sim --out folders of the tempco bench, at code 15")
+    parser.add_argument("--tempco-trim", nargs="+", help="signoff sim --out folders of the tempco_trim bench (make tempco)")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
     arguments = parser.parse_args(argv)
-    if not (arguments.startup or arguments.model):
-        parser.error("give --startup, --model or both")
+    if not (arguments.startup or arguments.model or arguments.tempco or arguments.tempco_trim):
+        parser.error("give --startup, --model, --tempco or --tempco-trim")
     names = corner_names()
     out = Path(arguments.out)
 
@@ -277,6 +325,14 @@ def main(argv=None):
         plot_code(models, measured, out / "frequency_code.png")
         plot_vtune(models, out / "frequency_vtune.png")
         plot_vddc(models, out / "power_vddc.png")
+
+    if arguments.tempco or arguments.tempco_trim:
+        fixed, trimmed = {}, {}
+        for given, bench, into in ((arguments.tempco, "tempco", fixed), (arguments.tempco_trim, "tempco_trim", trimmed)):
+            if given:
+                into.update({corner: read_temperatures(read_log(folder, "command.log"))
+                             for corner, folder in runs(given, bench, names).items()})
+        plot_temperature(fixed, trimmed, out / "frequency_temperature.png")
     return 0
 
 

@@ -15,6 +15,7 @@ spec.loader.exec_module(plots)
 
 MODEL = (CASES / "model_tt.log").read_text()
 TRIM = (CASES / "trim_tt.log").read_text()
+TEMPCO = (CASES / "tempco_tt.log").read_text()
 
 
 def reversed_lines(text):
@@ -139,6 +140,26 @@ def test_plots_without_data_fail(tmp_path):
     assert not path.exists()
 
 
+def test_temperatures_known_answer():
+    for text in (TEMPCO, reversed_lines(TEMPCO)):
+        code, points = plots.read_temperatures(text)
+        assert code == 15
+        assert [temperature for temperature, _ in points] == [-40, 27, 85]
+        assert points[2][1] == pytest.approx(2.425e9)
+
+
+@pytest.mark.parametrize("text", [
+    TEMPCO.replace("code 15 at +85 C: 2.42500 GHz, -15.000 MHz\n", ""),
+    TEMPCO.replace("code 15 at +85 C", "code 16 at +85 C"),
+    TEMPCO.replace("2.42500 GHz", "2.425OO GHz"),
+    TEMPCO.replace("at +85 C", "at 85 C"),
+    TEMPCO + "code 15 at -40 C: 2.46000 GHz, +20.000 MHz\n",
+])
+def test_temperatures_missing_or_garbled_fails(text):
+    with pytest.raises(wave.MeasureError):
+        plots.read_temperatures(text)
+
+
 def test_plots_written_small(tmp_path):
     models = {"tt": plots.read_model(MODEL)}
     plots.plot_code(models, {"tt": plots.read_measured(TRIM)}, tmp_path / "code.png")
@@ -146,6 +167,8 @@ def test_plots_written_small(tmp_path):
     plots.plot_vddc(models, tmp_path / "vddc.png")
     write_startup(tmp_path / "run")
     plots.plot_startup({"tt": plots.read_startup(tmp_path / "run")}, tmp_path / "startup.png")
-    for name in ("code", "vtune", "vddc", "startup"):
+    plots.plot_temperature({"tt": plots.read_temperatures(TEMPCO)}, {"tt": plots.read_temperatures(TEMPCO)},
+                           tmp_path / "temperature.png")
+    for name in ("code", "vtune", "vddc", "startup", "temperature"):
         size = (tmp_path / f"{name}.png").stat().st_size
         assert 5_000 < size < 100_000

@@ -29,9 +29,22 @@ def trim_log():
     return NOTE + "\n".join(lines) + "\n"
 
 
+def tempco_log():
+    # the 27 C line comes second, as the bench prints it
+    lines = [
+        "code 15 at -40 C: 2.46000 GHz, +20.000 MHz",
+        "code 15 at +27 C: 2.44000 GHz, +0.000 MHz",
+        "code 15 at +85 C: 2.42500 GHz, -15.000 MHz",
+        "code = 15",
+        "drift_mhz = 20.0000",
+    ]
+    return NOTE + "\n".join(lines) + "\n"
+
+
 def main():
     (HERE / "model_tt.log").write_text(model_log())
     (HERE / "trim_tt.log").write_text(trim_log())
+    (HERE / "tempco_tt.log").write_text(tempco_log())
 
 
 if __name__ == "__main__":
