@@ -31,9 +31,10 @@ build/gds/nipox_osc.gds: layout/nipox_osc.py
 
 extract: build/pex/nipox_osc.spice
 
-build/pex/nipox_osc.spice: build/gds/nipox_osc.gds layout/merge_fingers.py circuits/nipox_osc.spice
+build/pex/nipox_osc.spice: build/gds/nipox_osc.gds layout/merge_fingers.py layout/drain_balance.py circuits/nipox_osc.spice
 	mkdir -p $(@D)
 	signoff extract signoff/nipox_osc.toml nipox_osc
+	$(PYTHON) layout/drain_balance.py build/extracted/nipox_osc.spice
 	$(PYTHON) layout/merge_fingers.py build/extracted/nipox_osc.spice $@
 
 doc/nipox_osc.png: build/gds/nipox_osc.gds layout/picture.py

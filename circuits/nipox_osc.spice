@@ -3,7 +3,7 @@
 .subckt nipox_bank_unit P N G PULL VSS
 xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ about 24 ff, two in series less the off switch and the drawn plate wiring give about 6.5 mhz near 2.44 ghz
 xswitch a G b VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ thick, the off switch sees most of the drain swing; 7 um trades on-state loss against off capacitance
-xbottom b N sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ mirror of the top plate
+xbottom N b sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ mirror of xtop, n on the top plate
 xpulla a PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kohm, far above the plate reactance
 xpullb b PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ same as the a side
 .ends nipox_bank_unit

@@ -334,9 +334,10 @@ def side_bus(c, net, y0, height, x0=None, x1=None):
 
 
 def draw_bank(c, y):
-    """One row of units, from the bottom: gate buses, DN on M3, lower mim (b on M4),
-    switch, upper mim (DP on M4, a on M3), pull resistors, pull buses. Bits in
-    common-centroid order about the centre line, one dummy at each end."""
+    """One row of units, from the bottom: gate buses, DN bus, lower mim, switch, upper mim,
+    DP bus, pull resistors, pull buses. DN and DP mirror each other about the switch, each
+    on the M4 plate of its mim and an M4 bus from its own end. Bits in common-centroid
+    order about the centre line, one dummy at each end."""
     bits = BANK["bits"]
     pairs = [bits - 1 - ((d & -d).bit_length() - 1) for d in range(1, 2 ** (bits - 1))]
     ends = [None] * BANK["end_dummies"]
@@ -358,10 +359,9 @@ def draw_bank(c, y):
         c.label("m2", f"G{bit}", -reach + 0.5, yb + 0.3)
         yb += 1.0
     side_bus(c, "VSS", yb, 0.6)
-    yb += 0.6 + 0.8
-    y_dn = yb
-    ycap2 = y_dn + 1.6 + 1.4 + 0.14
-    ysw = ycap2 + side + 3.2
+    y_dn = yb + 0.6 + 1.6
+    ycap2 = y_dn + 1.6 + 0.6
+    ysw = ycap2 + side + 1.5
     ycap1 = ysw + sw + 1.5
     y_dp = ycap1 + side + 0.6
     yres = y_dp + 1.6 + 0.8
@@ -396,25 +396,18 @@ def draw_bank(c, y):
         c.rect("nsdm", xa - 0.3, ysw - 0.13, xb + 0.3, ysw + sw + 0.13)
         strap(c, gate, xc, yc - 0.145, False)
 
-        # upper mim, a on its M3 plate, tab down to the source column
+        # mims, a on the upper M3 plate and b on the lower, each tabbed to the end of its column
         cap_x = xc - side / 2
         mim(c, cap_x, ycap1, side, 0.6)
-        tab_y0 = ysw + sw + 0.45
-        c.rect("m3", xa - 0.45, tab_y0, xa + 0.35, ycap1)
-        via23(c, xa - 0.45, tab_y0, xa + 0.35, tab_y0 + 0.6)
-        via12(c, xa - 0.2, tab_y0, xa + 0.2, tab_y0 + 0.6)
-
-        # lower mim, b on its M4 plate, stack up to the drain column
         mim(c, cap_x, ycap2, side, 0.6)
-        xs = xb + 0.35
-        pad0 = ycap2 + side + 0.14 + 1.3
-        pad1 = pad0 + 0.7
-        c.rect("m4", xs - 0.4, ycap2 + side - 0.1, xs + 0.4, pad1)
-        via34(c, xs - 0.4, pad0, xs + 0.4, pad1)
-        via23(c, xs - 0.4, pad0, xs + 0.4, pad1)
-        via12(c, xs - 0.2, pad0, xs + 0.2, pad1)
-        c.rect("m1", xb - 0.13, pad1 - 0.3, xb + 0.13, mb[0] + 0.1)
-        c.rect("m1", xb - 0.13, pad1 - 0.3, xs + 0.2, pad1)
+        tab_a = (xa - 0.6, xa + 0.2)
+        tab_b = (xb - 0.2, xb + 0.6)
+        c.rect("m3", tab_a[0], ysw + sw - 0.75, tab_a[1], ycap1)
+        via23(c, tab_a[0], ysw + sw - 0.75, tab_a[1], ysw + sw - 0.15)
+        via12(c, xa - 0.2, ysw + sw - 0.75, xa + 0.2, ysw + sw - 0.15)
+        c.rect("m3", tab_b[0], ycap2 + side, tab_b[1], ysw + 0.75)
+        via23(c, tab_b[0], ysw + 0.15, tab_b[1], ysw + 0.75)
+        via12(c, xb - 0.2, ysw + 0.15, xb + 0.2, ysw + 0.75)
 
         # a and b lines up under the upper mim to the resistor heads
         for x, m in ((xa, ma), (xb, mb)):
@@ -423,20 +416,19 @@ def draw_bank(c, y):
 
         if dummy:
             # every node of a dummy on VSS, its plates off DP and DN
-            c.rect("m4", xa - 0.45, tab_y0, xa + 0.35, ycap1 + 0.2)
-            via34(c, xa - 0.45, tab_y0, xa + 0.35, tab_y0 + 0.6)
-            c.rect("m3", xs - 0.4, ycap2 + side, xs + 0.4, pad1)
+            c.rect("m4", tab_a[0], ysw + sw + 0.45, tab_a[1], ycap1 + 0.2)
+            via34(c, tab_a[0], ysw + sw + 0.45, tab_a[1], ysw + sw + 1.05)
+            c.rect("m4", tab_b[0], ycap2 + side - 0.2, tab_b[1], ysw - 0.45)
+            via34(c, tab_b[0], ysw - 1.05, tab_b[1], ysw - 0.45)
             strap(c, "VSS", xa, ma[0], False)
-            strap(c, "VSS", xs, pad0, False)
+            strap(c, "VSS", xb, mb[0], False)
         else:
             c.rect("m4", cap_x, ycap1 + side - 0.1, cap_x + side, y_dp + 1.0)
-            c.rect("m3", cap_x - 0.14, y_dn + 0.5, cap_x + side + 0.14, ycap2)
+            c.rect("m4", cap_x, y_dn + 0.6, cap_x + side, ycap2 + 0.1)
 
     active = [x_first + i * slot for i, bit in enumerate(order) if bit is not None]
     c.rect("m4", -SPINE[1], y_dp, active[-1] + side / 2, y_dp + 1.6)
-    c.rect("m3", active[0] - side / 2 - 0.14, y_dn, HALF - 1.0, y_dn + 1.6)
-    via34(c, HALF - 5.0, y_dn, HALF - 1.0, y_dn + 1.6)
-    c.rect("m4", HALF - 5.0, y_dn, SPINE[1], y_dn + 1.6)
+    c.rect("m4", active[0] - side / 2, y_dn, SPINE[1], y_dn + 1.6)
     c.rect("hvi", x_first - 2.0, ysw - 1.4, -x_first + 2.0, ysw + sw + 1.3)
     row_tap(c, x_first - 1.0, -x_first + 1.0, ysw + sw + 0.5, -x_first + 3.4, False)
     res_implants(c, x_first - 0.6, yres, -x_first + 0.6, res_top)
@@ -516,6 +508,19 @@ def finger_units(mid, gate, fingers):
     return [(mid, gate, 2)] * (fingers // 2) + [(mid, gate, 1)] * (fingers % 2)
 
 
+def cap_places():
+    """Inner edge and side of CF, CCV and CO, from the centre line out."""
+    inner = 1.5
+    return [(inner, FEEDBACK_CAP), (inner + FEEDBACK_CAP + 2.5, COUPLING_CAP),
+            (inner + FEEDBACK_CAP + COUPLING_CAP + 5.0, OUTPUT_CAP)]
+
+
+def varactor_riser():
+    """Distance of the varactor gate riser from the centre line, under the middle of CCV."""
+    x_in, size = cap_places()[1]
+    return x_in + size / 2
+
+
 def draw_bias(c, y):
     """Varactors at the centre, then the centring mos capacitors with their
     gates on the drain, bias resistors at the ends. Gate buses below, supply buses above."""
@@ -553,7 +558,7 @@ def draw_bias(c, y):
         xa, xb = sorted((sign * SPINE[0], sign * SPINE[1]))
         via23(c, xa, levels["drain"], xb, levels["drain"] + 0.6)
         via34(c, xa, levels["drain"], xb, levels["drain"] + 0.6)
-        lo, hi = sorted((-sign * (wv / 2 + 0.5), far))
+        lo, hi = sorted((-sign * (wv / 2 + 0.5), sign * max(res_x[-1] + 2.0, varactor_riser() + 1.0)))
         c.bus(vg, lo, levels[vg], hi, levels[vg] + 0.6)
         lo, hi = sorted((sign * 13.5, far))
         c.bus(gate, lo, levels["gate"], hi, levels["gate"] + 0.6)
@@ -589,9 +594,8 @@ def draw_caps(c, y, risers):
     """CF, CCV and CO side by side on each side, top plates strapped on M4 up to one wide
     bar (DP left, DN right) that runs out to the drain spine."""
     y0 = y + 3.0
-    inner = 1.5
-    places = [(inner, FEEDBACK_CAP), (inner + FEEDBACK_CAP + 2.5, COUPLING_CAP),
-              (inner + FEEDBACK_CAP + COUPLING_CAP + 5.0, OUTPUT_CAP)]
+    places = cap_places()
+    inner = places[0][0]
     y_bar = y0 + max(size for _, size in places) + 0.5
     bar_top = y_bar + 6.0
     for sign in (-1, 1):
@@ -696,13 +700,19 @@ def build():
 
     # source risers clear of the switch gate risers
     step = switch_width / 9.5
+    taken = [-15.0, 15.0]
     for i in range(-4, 5):
         if abs(abs(i * step) - 15.0) > 3.0:
             riser(c, "sp", i * step, y_sp1, y_sp_top, 1.2)
+            taken.append(i * step)
         x = (i + 0.5) * step
         if abs(abs(x) - 15.0) > 3.0 and i < 4:
             riser(c, "sn", x, y_sn, y_sn_top, 1.2)
+            taken.append(x)
     for x in (0.75 * step, 50.0, 80.0):
+        # a VCAS riser that would meet a source or gate riser for another switch size moves out
+        while any(abs(x - other) < 1.4 for other in taken):
+            x += step / 4
         for sign in (-1, 1):
             riser(c, "VCAS", sign * x, y_sp2 + 2.6, y_vcas_top, 1.0)
 
@@ -711,7 +721,7 @@ def build():
     y = draw_bias(c, y_bias)
     risers = []
     for sign in (-1, 1):
-        risers.append(("vgp" if sign < 0 else "vgn", sign * 31.5, y_bias))
+        risers.append(("vgp" if sign < 0 else "vgn", sign * varactor_riser(), y_bias))
         risers.append(("gn" if sign < 0 else "gp", sign * 15.0, y_gn))
     spine_top = draw_caps(c, y, risers)
 
