@@ -24,8 +24,8 @@ xm2n DN VCAS sn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=200 mult=200 ad=1.
 * cross feedback and gate bias
 xcfp DP gn sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.2 pf against the m1 gate, gate swing about 2/3 of the drain
 xcfn DN gp sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ mirror of xcfp
-xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ about 1.4 kohm, 40 times the gate reactance, so the gate mean settles within 25 ns
-xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=1.5  $ mirror of xrgp
+xrgp gp VGB VSS sky130_fd_pr__res_high_po w=0.35 l=0.75  $ about 0.9 kohm, 20 times the gate reactance; the gate mean that the swing pumps settles within about 4 ns, because at the hot corners a slower tail showed in the packet drift
+xrgn gn VGB VSS sky130_fd_pr__res_high_po w=0.35 l=0.75  $ mirror of xrgp
 
 * footer and its taper
 xfoot tail footer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 m=400 mult=400 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ 3 mm in fingers of 7.5 um, so the row keeps the core width, the tail stays near 20 mv at ss and 85 c; 2 mm cost 0.3 mw more

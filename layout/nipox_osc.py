@@ -15,7 +15,7 @@ DRIVER = dict(w=1.0, l=0.15)
 FEEDBACK_CAP = 24.0  # cf
 COUPLING_CAP = 7.0  # ccv
 OUTPUT_CAP = 42.0  # co
-GATE_RES = 1.5
+GATE_RES = 0.75
 VARACTOR_RES = 5.0
 RES_W = 0.35
 BANK = dict(cap=3.3, switch_w=7.0, switch_l=0.5, pull_l=40.0, bits=5, end_dummies=1)
