@@ -1050,3 +1050,276 @@ temperature. An nfet_01v8 (w 5, l 0.15, 0.6 V on gate and drain) and a res_high_
 l 10, 1 V) under the tt header followed by .temp 85 drew 5.31327 and 88.8517 uA, exactly what
 they draw under a header written for 85 C alone, and 2.35225 and 91.6360 uA without the later
 line. The later setting is the one that the models see.
+
+Coil fault caught only by a whole trim
+--------------------------------------
+
+The planted coil fault (tank coil halves at twice their loss) was caught by the code-0 reach
+row, which runs the whole production trim at five corners and took some 25 minutes of the CI
+run. The bank bench now also reads, at each code's resonance, the share of the power driven
+into the core-off drains that reaches the 50 ohm load. Its own row takes the worst code
+against 43 %, the worst extracted efficiency target of 28 % over the 65 % that the efficiency
+split gives the switch and cascode. At the five locked corners the extracted core reads 49.2 %
+(ss_hot) to 55.3 % (ff_hot) and the coil fault 41.4 % (ss_hot) to 46.0 % (ff_hot), so the fault
+fails the row at ss_hot (and passes it at ss_cold with 43.2 %) in a bench of seconds (`signoff
+sim signoff/nipox.toml bank --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv --samples 0` on 2051371,
+with and without the patch). Note that the passive network delivers less than the 69 % that the split gives the tank,
+output match and bank together. The switch and cascode make up for it, at about 56 % at tt.
+
+The stress record was cut from 80 to 60 ns with the same sequence of EN, VTUNE and PD in a
+shorter time. At ss_cold, code 0, VDDC 1.26 V and VDDB 1.98 V, the worst case of the rows, it
+reads 1.8048 V thin and 2.8886 V thick against 1.8041 and 2.8886 V over 80 ns (`signoff sim
+signoff/nipox.toml stress --corner ss_cold --at code=0 --at vdd=1.26 --at vddb=1.98` on
+931518e, against the CI run on 3388e9d).
+
+Frequency falling with temperature
+----------------------------------
+
+Code 15 at tt ran 2.4831, 2.4397 and 2.3931 GHz at -40, 27 and 85 C (tempco bench on 0c62d5f,
+extracted core), 46.6 MHz from the 27 C value against the own row's 15 MHz, while the tank
+with the core off drifts -39 ppm/C. The drift was split at tt, code 15, in scratch copies of
+the tempco deck with ideal sources in place of VGB and VCAS, set to their 27 C values (core
+alone) or to the bias block's own levels at each temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the drift from 27 C
+     - At 85 C (MHz)
+     - At -40 C (MHz)
+   * - Core devices with the bias held
+     - -28.9
+     - +28.7
+   * - VCAS level (the rail rose 54 mV from -40 to 85 C)
+     - -10.4
+     - +6.8
+   * - VGB level
+     - -2.2
+     - +0.3
+   * - Impedance of the VCAS node at RF
+     - -5.1
+     - +7.6
+
+The levers at 27 C are -0.317 MHz/mV of VCAS and -0.330 MHz/mV of VGB. On the schematic core
+with the bias held, M2 at 1.25 times its width lowers the frequency about three times as much
+as M1 at 1.25 times, and both drift at about the same relative rate (-1.26 and -1.19 % from
+27 to 85 C against -1.15 %). Removing the varactors takes 1.3 MHz off the drift, and the
+centring devices and bank switches take nothing. The cascodes' capacitance, whose large-signal
+value follows their threshold, therefore carries most of the core's share. A smaller M2 would
+cost efficiency at ss_hot, where the margin is thinnest, so the cure is placed in the bias,
+which needs no redraw.
+
+The bias was changed in steps, each run with the tempco bench on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt (MHz)
+     - ss_hot (MHz)
+     - ss_hot, 85 C, code 15
+   * - Rail falling about 1.1 mV/K (shorter reference resistor, feedback retuned)
+     - 19.96
+     - 25.70
+     - 8.25 dBm, 20.9 %
+   * - Same, with the hold switch three times wider and twice the decoupling
+     - 18.35
+     - 24.74
+     - 8.27 dBm, 21.1 %
+   * - Same, with VGB fed by a resistor from VDDB instead of a mirror of the reference
+     - 9.86
+     - 13.71
+     - 8.11 dBm, 21.1 %
+   * - Same, with the rail 40 mV higher
+     - 8.44
+     - 13.19
+     - 8.47 dBm, 22.2 %
+   * - New rail reference, hold path and VGB feed (kept)
+     - 14.34
+     - 11.88
+     - 8.64 dBm, 22.7 %
+
+The first four drove the rail's reference down to about 0.97 V, which left the error
+amplifier's tail in triode (54 to 85 mV against about 110 mV of saturation voltage) and cut the
+loop gain at ss_cold from 24.1 to 1.9 dB, so their figures rest on a rail that was no longer
+regulated. A wider VGB replica moved VGB's slope by only -0.12 to -0.24 mV/K for a fall of 57 to
+103 mV, and a VGB fed from the rail through 1.5 kohm pulled the rail down to 1.22 to 1.39 V.
+Both were dropped.
+
+In the kept design the reference diode is a gate-voltage multiplier (its gate on a tap of two
+res_xhigh_po resistors), which lifts the reference to about 1.24 gate voltages and keeps the
+tail near 0.2 V at every corner, and the reference resistor is shorter, so the rail falls with
+temperature (1.4768, 1.4157 and 1.3706 V at -40, 27 and 85 C at tt). VGB is fed a near-constant
+400 uA through 2.3 kohm from VDDB, so it falls with the replica's threshold (0.8683, 0.8445 and
+0.8269 V). The hold switch in series with the VCAS decoupling is three times wider and the
+decoupling doubled, because its resistance rises when hot and lowers the frequency. The pass
+device at ss_cold, -40 C and VDDB 1.62 V keeps 0.096 V against a saturation voltage of 0.070 V.
+The efficiency at ss_hot is the price: the trim bench at ss_hot reads 8.80 dBm and 23.9 %
+against 9.62 dBm and 26.4 % before.
+
+Drift at the high supplies
+--------------------------
+
+At tt with VDDC 1.26 V and VDDB 1.98 V the trimmed packet drifted 0.58 MHz, and at the
+crossings up to 1.47 MHz. Two nodes settle after the turn-on. When the cascode switch closes the
+rail dips 64 mV at 1.5 ns, and the kick then lifts it about 13 mV above its final level at 5 to
+10 ns. The regulator can only source current, so the surplus drains slowly, and the rail is
+still 1.6 mV low at 25 to 35 ns. The flying capacitor's charge is C (2 VDDC - rail), which is
+why the tail follows VDDC: at VDDC 1.14 V the first excursion is -9 mV. The second node is the
+mean of the M1 gates, 1.2 mV low at 25 to 30 ns with a time constant of about 7 ns across the
+1.4 kohm gate resistors. With -0.30 MHz/mV on VCAS and -0.28 MHz/mV on the gate mean, the two
+terms reproduce the frequency offset in every window at every corner tried. About 60 % of the
+drift at tt with the high supplies comes from VCAS and 40 % from the gate mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (scratch packets, code 15 or the trimmed code)
+     - tt, 1.26 / 1.98 V
+     - tt, 1.14 / 1.98 V
+     - ff_hot_caphigh
+     - ss_cold_hv
+   * - Four flying units of 35 um (9.6 pF)
+     - -0.014
+     - -0.400
+     -
+     -
+   * - Rail decoupling halved, divider load doubled
+     - 0.163
+     -
+     - 1.069
+     -
+   * - Divider load doubled
+     -
+     -
+     - 1.194
+     -
+   * - Divider doubled, four flying units of 35 um
+     -
+     - 0.057
+     - 0.628
+     -
+   * - Same, with the boost trimmed to restore the rail
+     - 0.149
+     -
+     -
+     - 0.264
+   * - Four flying units of 33 um (8.5 pF), divider doubled, boost trimmed
+     - 0.113
+     -
+     - 0.408
+     - 0.223
+
+The last row's figures are the trim bench at each crossing (`signoff sim benches/crossings.toml
+trim --samples 0`) on the bias before the temperature change. The doubled divider (0.55 mA)
+speeds the rail's recovery and adds about 0.28 mA to the standby current through its copy. At ff_hot_caphigh 0.408 MHz remains, from the
+gate-mean tail of about -3 mV at 25 to 30 ns, and halving the gate resistors in a scratch copy
+gave 0.268 MHz. Between VDDC 1.14 and 1.26 V at tt the settled VCAS moves by 3 uV and the rail
+by 14 uV, so the VDDC pushing of +0.28 MHz/mV sits in the core and not in the bias.
+
+The two changes were then run together, on the drawn core with its drains balanced. The tempco
+bench read 15.47 MHz at tt (13.48 at ss_hot, 14.76 at ff_hot), the trim bench at ss_hot drifted
+0.340 MHz, and ff_hot_caphigh 0.728 MHz: the lower VCAS at the hot corners made the gate-mean
+tail larger. Two more changes followed. The M1 gate resistors were halved in length (about
+0.9 kohm, 20 times the gate reactance), which costs some 0.7 mW in their loss and shortens the
+gate-mean tail. VGB's feed resistor became n+ diffusion (res_generic_nd, w 2, l 38), whose
+resistance rises 1.4e-3/K, so the feed falls when hot: VGB at tt moves from 0.8683, 0.8445 and
+0.8269 V to 0.8762, 0.8474 and 0.8256 V at -40, 27 and 85 C (standby operating points). With
+both, the tempco bench reads 13.84 MHz at tt, 12.27 at ss_hot and 12.77 at ff_hot, and
+ff_hot_caphigh drifts 0.272 MHz (scratch runs of `signoff sim` on the working tree that became
+the commit after 094c48c).
+
+Pushing on VDDC
+---------------
+
+VDDC pushes code 15 at tt by +0.28 MHz/mV against the own row's 0.05 MHz/mV. The settled bias
+nodes hardly move with VDDC (above), so the pushing sits in the core. The cascode's
+capacitance follows where the drain swing, which scales with VDDC, meets VCAS, which follows
+VDDB. A bias that follows VDDC can offset it, and three such steps were run with the pushing
+bench at tt on the extracted core (scratch copies, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - VDDC (MHz/mV)
+     - VDDB (MHz/mV)
+     - Cost
+   * - Rail falling with temperature, VGB fed from VDDB (the temperature cure alone)
+     - 0.252
+     - 0.033
+     -
+   * - VGB fed from VDDC through about 0.7 kohm instead of VDDB
+     - 0.127
+     - 0.006
+     - tempco not run
+   * - Rail reference fed from VDDC through about 12 kohm, so the rail follows VDDC by 0.63
+     - 0.067
+     - 0.019
+     - tempco at tt 20.9 MHz against 13.8
+
+With the temperature cure and the 8.5 pF flying capacitor, the trim bench at the locked corners
+(on the working tree of f53b219 with the flying capacitor at 8.5 pF) drifted 0.487 MHz at
+ss_cold and 0.494 MHz at ff_hot_lv, both at VDDC 1.14 V and VDDB 1.62 V, where a shortfall of
+the kick refills slowly. The flying capacitor was then set by 150 ns packets at each corner's
+trimmed code (scratch decks on the extracted core, drift in MHz, 25 to 40 ns against 130 to
+150 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flying capacitor
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_hot_lv
+     - ff_hot_caphigh
+   * - 8.5 pF
+     -
+     - +0.487 (trim bench)
+     - +0.070 (trim bench)
+     -
+     - -0.509
+     - +0.251
+   * - 9.6 pF
+     -
+     - +0.423
+     -
+     -
+     - -0.435
+     -
+   * - 12.2 pF
+     - +0.114
+     - +0.126
+     -
+     - +0.026
+     - -0.250
+     - +1.344
+   * - 12.5 pF (kept)
+     -
+     -
+     - +0.224
+     -
+     - -0.230
+     -
+   * - 13.0 pF
+     - +0.189
+     - +0.031
+     - +0.245
+     - +0.093
+     - -0.191
+     - +1.648
+   * - 14.7 pF
+     -
+     - -0.225
+     -
+     -
+     - -0.032
+     -
+
+No size holds both ss_hot and ff_hot_lv, which share their supplies, with much margin, and the
+crossing with fast devices and high passives at 1.26 V needs a much smaller one. The flying
+capacitor is 12.5 pF, between the two, which leaves 0.026 and 0.020 MHz of margin at ss_hot and
+ff_hot_lv, and ff_hot_caphigh stays in signoff/pending. A charge that
+does not follow VDDC, or a regulator that can also sink, would remove the trade.

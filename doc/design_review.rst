@@ -259,3 +259,106 @@ Review of the revision
      - The whole run with the extracted core, both configurations and their faults is timed
        by ``.ci/run``, with the figure in the design notes.
      - CI wall time printed by ``.ci/run``
+
+Review of the second landing
+----------------------------
+
+The drawn core met every binding row at the five locked corners, and the cases below were run
+on it with the extracted core. The figures of the fixes are in ``design_notes.rst`` and in the
+datasheet, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Code 15 at tt drifts -290 ppm/C (2.4830, 2.4397 and 2.3932 GHz at -40, 27 and 85 C)
+       against -39 ppm/C for the tank alone, so a part trimmed once at 27 C leaves the band
+       above about 70 C.
+     - high
+     - The drift was split into the core's own share and the bias levels. The rail now falls
+       with temperature, VGB is fed a current that falls when hot, and the VCAS node's
+       impedance was lowered (design notes, "Frequency falling with temperature").
+     - own row ``tempco`` at tt, ss_hot and ff_hot, ``make tempco``
+   * - X2
+     - The bank's range goes to temperature, and code 31 misses 2.420 GHz at the cold fast
+       crossings.
+     - high
+     - Cutting X1 moves the hot corners up and frees range at ss_hot. The cold fast crossing
+       still misses (signoff/pending).
+     - ``make crossings`` and ``make mismatch`` with the reach rows of
+       ``benches/crossings.toml``
+   * - X3
+     - Drift at the high supplies is in the circuit (0.596 MHz at a 2 ps step, 0.598 MHz at
+       1 ps) and follows VDDC.
+     - medium
+     - The flying capacitor's surplus at high VDDC and the M1 gate-mean tail were found. The
+       flying capacitor is sized for 1.26 V, the divider load doubled and the gate resistors
+       halved (design notes, "Drift at the high supplies").
+     - own row ``trim_settling``, the ``settling_spread`` row of ``make crossings`` and
+       ``make mismatch``
+   * - X6
+     - CI ran 2972 s on a clean clone.
+     - medium
+     - The coil fault is caught by the bank bench's delivered share instead of a whole trim,
+       the stress record is 60 ns, and the temperature row runs bursts at a fixed code.
+     - CI wall time in the closing note of each landing
+   * - X8
+     - The drawn drains differ: DP 653 fF and DN 676 fF, with DN coupled to the G4 line.
+     - low
+     - DP and DN are routed as mirror images through the bank on the top plates and M4, clear
+       of the gate lines: 653.00 and 653.74 fF (0.11 %).
+     - ``layout/drain_balance.py`` in ``make extract``, which fails above 1 %, and
+       ``tests/test_drain_balance.py``
+   * - X9
+     - Devices written with m drew the mismatch of one finger.
+     - high
+     - mult equal to m on every multiplied kit device and in the merged extraction. The
+       spread of code 0 at ss_hot was found to come from the reference current instead
+       (design notes, "Mismatch of one finger on multiplied devices").
+     - ``tests/test_netlist.py``, ``make mismatch``, ``trim_monotonic`` with samples
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The 15 MHz temperature target alone leaves code 31 at about 2.420 GHz at ff, -40 C and
+       the high supplies.
+     - high
+     - The reach is judged as a sum at every crossing and mismatch sample with 3 MHz to
+       spare. The cold fast crossing still misses and is listed with its figure.
+     - ``reach_code0_spread`` and ``reach_code31_spread`` in ``benches/crossings.toml``,
+       ``make crossings``, ``make mismatch`` with ff_cold_hv
+   * - Y2
+     - A PTAT bias has the wrong sign.
+     - high
+     - Each lever was measured first (-0.317 MHz/mV on VCAS, -0.330 MHz/mV on VGB at tt), and
+       the rail now falls when hot. The pass device keeps 26 mV over its saturation voltage at
+       ss_cold and VDDB 1.62 V, and the thin-oxide stress rose from 1.804 to 1.895 V.
+     - ``stress`` at every corner, ``rail_loop``, ``trim`` at ss_hot for the efficiency
+   * - Y4
+     - A trim-then-run temperature bench in CI costs a whole trim a corner.
+     - medium
+     - The row reads bursts at code 15 at 27, -40 and 85 C. The trim at 27 C and rerun is
+       ``make tempco``, outside CI.
+     - own row ``tempco``, ``make tempco``
+   * - Y5
+     - Trimmed at 1.20 V and run at 1.14 V, +0.28 MHz/mV moves the carrier 17 MHz.
+     - medium
+     - Pushing at a fixed code has own rows at tt. VDDB is met. VDDC is listed with three
+       attempts (design notes, "Pushing on VDDC").
+     - own rows ``pushing_vddc`` and ``pushing_vddb``
