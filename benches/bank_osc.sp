@@ -58,8 +58,12 @@ while step < 32
   reset
   ac lin 601 2.0g 3.5g
   let reactance = imag(v(dp) - v(dn))
+  let resistance = real(v(dp) - v(dn))
+  let delivered = mag(v(rfp) - v(rfn))^2 / (50 * resistance)
   meas ac fres when reactance=0 fall=1
+  meas ac share find delivered at=fres
   echo "resonance $&step $&fres"
+  echo "delivered $&step $&share"
   let step = step + 1
 end
 .endc
