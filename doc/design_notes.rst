@@ -1323,3 +1323,65 @@ crossing with fast devices and high passives at 1.26 V needs a much smaller one.
 capacitor is 12.5 pF, between the two, which leaves 0.026 and 0.020 MHz of margin at ss_hot and
 ff_hot_lv, and ff_hot_caphigh stays in signoff/pending. A charge that
 does not follow VDDC, or a regulator that can also sink, would remove the trade.
+
+Crossings and mismatch after the temperature cure
+-------------------------------------------------
+
+The trim half of `make crossings` and five seeds at ss_hot were run on f53b219 (the ff_cold_hv
+samples and the fifth ss_hot sample did not finish in the time available). The temperature cure
+takes most of the drift out, but it also widens the process spread at 27 C: the rail sits at
+1.4533 V at ss and 1.3859 V at ff, so at -0.3 MHz/mV the fast parts run about 20 MHz higher
+than the slow ones beyond what the devices give. The fast corners now trim near the top of the
+bank (ff_hot at code 27, ff_hot_lv at 24 in the locked-corner runs), and the cold fast
+crossings run out of range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code, error (MHz)
+     - Code 0 / 31 (GHz)
+     - Drift (MHz)
+   * - ff, -40 C, 1.26 / 1.98 V
+     - 31, 10.39, flagged
+     - 2.6240 / 2.4504
+     - 0.050
+   * - ff, -40 C, 1.14 / 1.62 V
+     - 30, 1.85
+     - 2.6010 / 2.4328
+     - 0.112
+   * - ss, -40 C, res and cap low
+     - 28, 1.02
+     - 2.5863 / 2.4235
+     - 0.031
+   * - ss, 85 C, res and cap low
+     - 21, 2.52
+     - 2.5554 / 2.3793
+     - 0.183
+   * - ff, 85 C, res and cap high
+     - 15, 1.46
+     - 2.5749 / 2.2918
+     - 1.481
+   * - tt, 1.14 / 1.62 V
+     - 18, 1.80
+     - 2.5621 / 2.3553
+     - 0.035
+   * - tt, 1.26 / 1.98 V
+     - 21, 3.45
+     - 2.5838 / 2.3679
+     - 0.336
+   * - ss, -40 C, 1.26 / 1.98 V
+     - 15, 2.36
+     - 2.5556 / 2.3186
+     - 0.240
+   * - ss, 85 C, 1.26 / 1.98 V
+     - 12, 1.23
+     - 2.5437 / 2.2676
+     - 0.943
+
+Against the older design (make crossings on 302d588) code 31 at ff, -40 C and the high supplies
+moved from 2.4486 to 2.4504 GHz. With mismatch at ss_hot, code 0 runs 2.508 to 2.529 GHz and
+code 31 2.255 to 2.258 GHz in the four finished samples, so the reach that two of five samples
+missed before is now met there, and the drift is 0.165 to 0.276 MHz. The next step for the
+reach is a rail whose level does not follow the process, with the same temperature slope, so
+that the fast parts come back to mid code.

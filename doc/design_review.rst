@@ -289,8 +289,10 @@ datasheet, each with the run that made it.
      - The bank's range goes to temperature, and code 31 misses 2.420 GHz at the cold fast
        crossings.
      - high
-     - Cutting X1 moves the hot corners up and frees range at ss_hot. The cold fast crossing
-       still misses (signoff/pending).
+     - Cutting X1 moves the hot corners up and frees range at ss_hot, where the mismatch
+       samples now reach. The lower rail at ff moved the fast corners toward code 31, and the
+       cold fast crossings still miss (signoff/pending, design notes, "Crossings and mismatch
+       after the temperature cure").
      - ``make crossings`` and ``make mismatch`` with the reach rows of
        ``benches/crossings.toml``
    * - X3

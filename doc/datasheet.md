@@ -67,8 +67,8 @@ that is out of range or whose VPK shows no burst. The code is then held on TRIM 
 |---|---|---|
 | TRIM setup before EN rises | 2 ns minimum | the flow's constraint, met with 2.11 ns to spare at the fast corner (flow run A) |
 | TRIM hold after EN rises | 2 ns minimum | the code latch closes when core_on rises, 1.73 ns after EN on transistors at ss, -40 C, 1.14 V (run G) |
-| PD released before EN rises | 1 us minimum | the reference starts within 5.7 ns (ss_cold, run D), and the 8.3 pF VCAS hold plate refills through 50 kohm, a time constant of 415 ns; the wake time from PD has not been measured yet |
-| EN rising to envelope within 1 dB | 5.43 ns maximum | ss_cold, code 31, extracted core (CI run on 5397cc1), limit 25 ns |
+| PD released before EN rises | 1 us minimum | the reference starts within 5.7 ns (ss_cold, run D, before the bias change of f53b219), and the 16.6 pF VCAS hold plate refills through 50 kohm, a time constant of about 830 ns; the wake time from PD has not been measured yet |
+| EN rising to envelope within 1 dB | 5.60 ns maximum | ff_hot_lv, code 31, extracted core (CI run on 6827749), limit 25 ns |
 | EN rising to core_on | 1.55 ns in the flow at 1.28 V, 1.73 ns on transistors at 1.14 V | slow Liberty, 5 % derate (flow run A), and ss, -40 C (run G); the constraint is 2 ns |
 | EN falling to oscillation stopped | 0.99 ns | the model in the logic bench (run B), to 5 % of the amplitude |
 | PD rising to core_on and ref_on falling | 2.52 ns and 0.55 ns | slow Liberty, against the flow's 5 ns constraint (report_checks on the routed database of flow run A) |
@@ -89,31 +89,32 @@ extraction and every other block as a schematic netlist. The runs are listed aft
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Carrier frequency after trim, error | 2.78 MHz | at most 6 MHz | ff_hot, code 14 | extracted | CI 5397cc1 |
-| Output power into 50 ohms after trim | 9.62 dBm | at least 7 dBm | ss_hot, code 4 | extracted | CI 5397cc1 |
-| Drain efficiency after trim | 26.4 % | at least 22 % (stretch 35 %) | ss_hot, code 4 | extracted | CI 5397cc1 |
-| Enabled DC power | 42.2 mW | at most 60 mW at tt | tt | extracted | CI 5397cc1 |
-| Start-up, EN to envelope within 1 dB | 5.43 ns | at most 25 ns | ss_cold, code 31 | extracted | CI 5397cc1 |
-| Thin-oxide stress at VDDC 1.26 V | 1.804 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 5397cc1 |
-| Thick-oxide stress at VDDC 1.26 V | 2.889 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 5397cc1 |
-| Power-down current | 3.04 uA | at most 5 uA at ff_hot | ff_hot | extracted | run E |
-| Standby current, EN and PD low | 1.07 mA (70.6 uA VDDC, 1.00 mA VDDB) | none | tt | extracted | run C |
-| Standby current, worst | 1.64 mA (144 uA VDDC, 1.50 mA VDDB) | none | ff_hot | extracted | run C |
-| Code 0, slowest part | 2.469 GHz | own row, at least 2.460 GHz | ss_hot | extracted | CI 5397cc1 |
-| Code 31, fastest part | 2.342 GHz | own row, at most 2.420 GHz | ff_hot | extracted | CI 5397cc1 |
-| Trim step beside the trimmed code | 7.75 MHz | own row, at most 10 MHz | ss_hot, codes 3 and 4 | extracted | CI 5397cc1 |
-| Drift over a 150 ns packet (25-40 ns against 130-150 ns) | 0.232 MHz | own row, at most 0.25 MHz | ff_hot, code 14 | extracted | CI 5397cc1 |
-| Drift over a 1 us packet, from 25 ns | 0.321 MHz | target 0.25 MHz, not met | ss_hot, code 4 | extracted | `make settle` on 364ef79 |
-| Pushing on VDDC | +0.365 MHz/mV (+0.280 at tt) | target 0.05 MHz/mV, not met | ff_hot_lv, code 10 | extracted | `make pushing` on 364ef79 |
-| Pushing on VDDB | -0.079 MHz/mV (-0.041 at tt) | target 0.05 MHz/mV, not met at 1.62 V | ff_hot_lv, code 10 | extracted | `make pushing` on 364ef79 |
-| FSK deviation, VTUNE 0.3 V and 1.5 V | +4.53 MHz and -7.47 MHz | design target at least 1 MHz each way | tt, code 13 | extracted | run F |
-| Repeat burst, code 0 again 20 ns after code 31 | -0.84 MHz | within 2 MHz | ff_hot_lv | extracted | CI 5397cc1 |
-| Rail loop phase margin, divider on and off | 63.8 and 56.0 deg | own rows, at least 45 deg | ff_hot | extracted | CI 5397cc1 |
-| Reference start after PD falls | 5.7 ns, IREF 11.3 uA | starts | ss_cold | schematic | run D |
-| Phase noise at 1 MHz, Leeson estimate | -119.9 dBc/Hz | stretch, at most -112 dBc/Hz | ff_hot_lv | extracted | CI 5397cc1 |
-| Trim yield, parts within 6 MHz | 100 % of 1000, worst 2.55 MHz | at most 6 MHz | five corners with bank mismatch | model | run H |
-| Model against transistors, output power | 0.072 dB | at most 0.7 dB | tt, code 15, 1.20 V | model and extracted | run I |
-| Drawn core area (nipox_osc) | 60,861 um2 | none | | layout | CI 5397cc1 |
+| Carrier frequency after trim, error | 3.28 MHz | at most 6 MHz | ss_hot, code 10 | extracted | CI 6827749 |
+| Output power into 50 ohms after trim | 8.79 dBm | at least 7 dBm | ss_hot, code 10 | extracted | CI 6827749 |
+| Drain efficiency after trim | 23.8 % | at least 22 % (stretch 35 %) | ss_hot, code 10 | extracted | CI 6827749 |
+| Enabled DC power | 41.5 mW | at most 60 mW at tt | tt | extracted | CI 6827749 |
+| Start-up, EN to envelope within 1 dB | 5.60 ns | at most 25 ns | ff_hot_lv, code 31 | extracted | CI 6827749 |
+| Thin-oxide stress at VDDC 1.26 V | 1.895 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 6827749 |
+| Thick-oxide stress at VDDC 1.26 V | 2.954 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 6827749 |
+| Power-down current | 3.04 uA | at most 5 uA at ff_hot | ff_hot | extracted | CI 6827749 |
+| Standby current, EN and PD low | 1.07 mA (70.6 uA VDDC, 1.00 mA VDDB) before the bias change, about 0.28 mA more since the divider's copy doubled (not rerun) | none | tt | extracted | run C |
+| Code 0, slowest part | 2.524 GHz | own row, at least 2.460 GHz | ss_hot | extracted | CI 6827749 |
+| Code 31, fastest part | 2.416 GHz | own row, at most 2.420 GHz | ff_hot | extracted | CI 6827749 |
+| Trim step beside the trimmed code | 8.14 MHz | own row, at most 10 MHz | ss_hot, codes 10 and 11 | extracted | CI 6827749 |
+| Drift over a 150 ns packet (25-40 ns against 130-150 ns) | 0.239 MHz | own row, at most 0.25 MHz | ss_hot, code 10 | extracted | CI 6827749 |
+| Frequency at code 15, -40 and 85 C against 27 C | 13.84 MHz (+8.49 and -13.84 MHz, -72 ppm/C) | own row, at most 15 MHz | tt (ss_hot 12.24, ff_hot 12.77) | extracted | CI 6827749 |
+| Frequency after one trim at 27 C, -40 and 85 C against 27 C | 18.3 MHz (+15.3 and -18.3 MHz) | design target 15 MHz, not met at ff_hot | ff_hot, code 30 | extracted | run J |
+| Pushing on VDDC at code 15 | 0.250 MHz/mV | own row, at most 0.05 MHz/mV, not met | tt | extracted | CI 6827749 |
+| Pushing on VDDB at code 15 | -0.038 MHz/mV | own row, at most 0.05 MHz/mV | tt | extracted | CI 6827749 |
+| Share of the drain power delivered to 50 ohms, core off, worst code | 49.0 % | own row, at least 43 % | ss_hot | extracted | CI 6827749 |
+| FSK deviation, VTUNE 0.3 V and 1.5 V | +2.70 MHz and -5.38 MHz at the weakest corners (ss_cold and ff_hot) | design target at least 1 MHz each way | every locked corner, code 0 | extracted | CI 6827749 (burst bench) |
+| Repeat burst, code 0 again 20 ns after code 31 | -1.94 MHz | within 2 MHz | ss_hot | extracted | CI 6827749 |
+| Rail loop phase margin, divider on and off | 60.6 and 54.3 deg | own rows, at least 45 deg | ff_hot | extracted | CI 6827749 |
+| Reference start after PD falls | 5.7 ns, IREF 11.3 uA, before the bias change | starts | ss_cold | schematic | run D |
+| Phase noise at 1 MHz, Leeson estimate | -120.4 dBc/Hz | stretch, at most -112 dBc/Hz | ff_hot_lv | extracted | CI 6827749 |
+| Trim yield, parts within 6 MHz | 100 % of 1000, worst 2.55 MHz, on the model fit before the bias change | at most 6 MHz | five corners with bank mismatch | model | run H |
+| Model against transistors, output power | 0.107 dB | at most 0.7 dB | tt, code 15, 1.20 V | model and extracted | CI 6827749 |
+| Drawn core area (nipox_osc) | 60,460 um2 | none | | layout | CI 6827749 |
 
 The phase-noise figure is an estimate from `.noise` of the core linearised at its operating
 point and a Leeson fit on the loaded Q of the tank, taken at code 0 because the kit gives an
@@ -121,7 +122,7 @@ on-state thick bank switch negative thermal noise.
 
 | Run | Command | Made on |
 |---|---|---|
-| CI 5397cc1 | `.ci/run` on a clean clone (`signoff run signoff/nipox.toml` and `signoff/nipox_osc.toml`) | commit 5397cc1 |
+| CI 6827749 | `.ci/run` on a clean clone (`signoff run signoff/nipox.toml` and `signoff/nipox_osc.toml`) | commit 6827749 |
 | A | `signoff sim signoff/nipox.toml flow` | commit c8241d4 |
 | B | `signoff sim signoff/nipox.toml logic` | commit c8241d4 |
 | C | `make standby` | commit c8241d4 |
@@ -131,20 +132,25 @@ on-state thick bank switch negative thermal noise.
 | G | a scratch deck of nipox_ctrl on the kit's cell netlists, 0.15 pF on core_on and an ideal EN edge of 0.1 ns, not kept | circuits of c8241d4 |
 | H | `make trim-yield` | commit 1013503 |
 | I | `signoff sim signoff/nipox.toml` with the model and trim benches at every corner and the start-up bench at tt and ss_cold at code 31, drawn by doc/plots.py | model bench on d16702d, start-up and trim on c8241d4 |
+| J | `make tempco` (trim at 27 C, then the chosen code at -40 and 85 C, at tt, ss_hot and ff_hot) | commit f53b219 |
+| K | `signoff sim signoff/nipox.toml model --corner ss_cold,ss_hot,ff_hot,ff_hot_lv` | commit f53b219 |
 
-The circuits that these runs simulate are unchanged from 7435a47 to the commits named.
+Runs A to I were made before the bias change of f53b219 and are kept where no newer run exists. The circuits of f53b219 and 6827749 are the same.
 
 ## Per corner
 
-Trim bench on the extracted core, CI run on 5397cc1:
+Trim and start-up benches on the extracted core, CI run on 6827749:
 
-| Corner | Code | Error (MHz) | Power (dBm) | Efficiency (%) | Code 0 / 31 (GHz) | Step (MHz) | Drift (MHz) | Start-up (ns) |
+| Corner | Code | Error (MHz) | Power (dBm) | Efficiency (%) | Code 0 / 31 (GHz) | Step (MHz) | Drift (MHz) | Start-up, code 0 / 31 (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 0.31 | 10.91 | 30.6 | 2.542 / 2.334 | 6.72 | 0.205 | 2.96 |
-| ss_cold | 14 | 1.17 | 10.34 | 31.8 | 2.548 / 2.310 | 7.65 | 0.005 | 5.43 |
-| ss_hot | 4 | 2.27 | 9.62 | 26.4 | 2.469 / 2.221 | 7.75 | 0.232 | 3.86 |
-| ff_hot | 14 | 2.78 | 11.46 | 28.9 | 2.517 / 2.342 | 5.67 | 0.232 | 2.72 |
-| ff_hot_lv | 10 | 1.01 | 10.26 | 27.3 | 2.498 / 2.322 | 5.71 | 0.133 | 3.49 |
+| tt | 19 | 1.83 | 10.63 | 29.5 | 2.572 / 2.361 | 6.68 | 0.157 | 2.80 / 3.13 |
+| ss_cold | 13 | 2.06 | 10.63 | 32.5 | 2.535 / 2.308 | 7.36 | 0.053 | 4.75 / 4.98 |
+| ss_hot | 10 | 3.28 | 8.79 | 23.8 | 2.524 / 2.260 | 8.14 | 0.239 | 4.07 / 5.06 |
+| ff_hot | 27 | 0.52 | 10.60 | 26.5 | 2.606 / 2.416 | 6.08 | 0.059 | 3.25 / 3.82 |
+| ff_hot_lv | 24 | 2.94 | 9.35 | 24.9 | 2.585 / 2.400 | 6.00 | 0.219 | 4.42 / 5.60 |
+
+The fast corners trim near the top of the bank, because the rail that falls with temperature
+also sits lower at ff (design notes, "Crossings and mismatch after the temperature cure").
 
 ![Start-up envelope](startup.png)
 
@@ -165,7 +171,17 @@ points of the AC runs of the macro with the core off that it is fitted to (run I
 Output power and drain efficiency of the core and coils at code 15 against VDDC, with the bias
 pins held where the macro puts them (run I).
 
-The plots are drawn by doc/plots.py from the run folders of run I. `make plots` makes all of
+![Frequency against temperature](frequency_temperature.png)
+
+Frequency against temperature at tt, ss_hot and ff_hot, each at its own supplies: dashed at the
+fixed code 15 (the tempco row, CI run on 6827749), solid for a part trimmed once at 27 C and run
+at the chosen code (run J). The dotted lines are the 2.400 and 2.4835 GHz band edges and the
+2.440 GHz target. Trimmed at 27 C, the three corners stay between 2.4222 and 2.4558 GHz from -40
+to 85 C (codes 19, 12 and 30).
+
+The plots are drawn by doc/plots.py. The start-up, code, VTUNE and VDDC plots come from the run
+folders of run I, before the bias change of f53b219, and have not been redrawn. The temperature
+plot comes from the CI run and run J. `make plots` makes all of
 them in one go.
 
 ## Behavioural model
@@ -184,7 +200,7 @@ frequency against code and the varactor's against VTUNE from AC runs of the macr
 core off, and the core's frequency and output power at VDDC of 1.14, 1.20 and 1.26 V. At tt
 it then runs the compiled model and the whole macro at code 15 and 1.20 V.
 
-At every locked corner, at the corner's VDDC, from `signoff sim signoff/nipox.toml model` on d16702d (run I):
+At every locked corner, at the corner's VDDC, from `signoff sim signoff/nipox.toml model` on d16702d (run I), before the bias change:
 
 | Corner | Amplitude at 1.20 V (V) | Slope (V/V) | Core capacitance (fF) | Model and macro, code 15 (GHz) | Model and macro, output power (dBm) | Power error (dB) |
 |---|---|---|---|---|---|---|
@@ -193,6 +209,11 @@ At every locked corner, at the corner's VDDC, from `signoff sim signoff/nipox.to
 | ss_hot | 0.984 | 0.855 | 370 | 2.3457 and 2.3514 | 9.39 and 9.43 | 0.048 |
 | ff_hot | 1.116 | 1.001 | 461 | 2.4249 and 2.4315 | 11.40 and 11.46 | 0.057 |
 | ff_hot_lv | 1.083 | 0.971 | 422 | 2.4043 and 2.4125 | 10.20 and 10.25 | 0.048 |
+
+On the circuits of f53b219 the refit gives an output power error of 0.107, 0.096, 0.092 and 0.097
+dB at ss_cold, ss_hot, ff_hot and ff_hot_lv (run K), and 0.107 dB at tt, with the model 8.9 MHz below the macro (CI run on 6827749). The model then runs 5.7
+to 15.9 MHz below the macro at code 15 (15.9 MHz at ff_hot_lv), wider than before, and the trim
+yield has not been rerun on the new fits.
 
 The row holds at tt only, against 0.7 dB. At code 15 the model runs 3.0 to 8.1 MHz below the
 macro, about one trim step, and its core fit comes from a run of the core and coils alone with
@@ -246,8 +267,10 @@ RTL driving the Verilog-A model at 1.20 V.
 
 ![nipox_osc layout](nipox_osc.png)
 
-nipox_osc is drawn by layout/nipox_osc.py as one symmetric cell of 60,861 um2, DRC clean in
-KLayout and Magic and LVS matched (`signoff run signoff/nipox_osc.toml`).
+nipox_osc is drawn by layout/nipox_osc.py as one symmetric cell of 60,460 um2, DRC clean in
+KLayout and Magic and LVS matched (`signoff run signoff/nipox_osc.toml`). DP and DN run as
+mirror images through the bank, and `make extract` prints their extracted capacitance and
+fails when the two differ by more than 1 %. On f53b219 they are 653.00 and 653.74 fF.
 
 ## Unmet figures
 
@@ -255,12 +278,12 @@ These stand in signoff/pending with their best figures.
 
 | Figure | Best figure | Limit |
 |---|---|---|
-| Code 31 at the cold crossings with fast devices or low capacitance | 2.4486 GHz at ff, -40 C, VDDC 1.26 V, VDDB 1.98 V, trimmed to 8.54 MHz and flagged | at most 2.420 GHz |
-| Drift at the crossings | 1.467 MHz at ff, 85 C, high resistance and capacitance | at most 0.25 MHz |
-| Code 0 with mismatch at ss_hot | 2.4375 GHz in one of five samples, trimmed to 2.61 MHz at code 0 | at least 2.460 GHz |
-| Drift with mismatch | 0.671 MHz at ss_hot | at most 0.25 MHz |
+| Pushing on VDDC at code 15, tt | 0.250 MHz/mV | own row, at most 0.05 MHz/mV |
+| Code 31 at the cold crossings | 2.4504 GHz at ff, -40 C, VDDC 1.26 V, VDDB 1.98 V, trimmed to 10.39 MHz and flagged; 2.4328 GHz at ff, -40 C, low supplies; 2.4235 GHz at ss, -40 C, res and cap low | at most 2.417 GHz at the crossings |
+| Drift at the crossings | 1.481 MHz at ff, 85 C, res and cap high; 0.943 MHz at ss, 85 C, high supplies; 0.336 MHz at tt, high supplies | at most 0.25 MHz |
+| Drift with mismatch | 0.276 MHz in one of four finished ss_hot samples | at most 0.25 MHz |
+| Reach with mismatch | met in four finished ss_hot samples, the ff_cold_hv samples not run to the end | 2.463 and 2.417 GHz |
 
-The crossings are run with `make crossings` and the mismatch samples with `make mismatch`. The
-trim yield above takes the bank's mismatch of its steps and the spread over the locked
-corners. It leaves out the absolute offset that mismatch gives the whole curve at ss_hot, so
-the part of the mismatch row that falls outside the bank's range is not in it.
+The crossings are run with `make crossings` and the mismatch samples with `make mismatch`, here
+the trim half of each on f53b219. The trim yield above takes the bank's mismatch of its steps and the spread over the
+locked corners, from the model fit of d16702d, before the bias change.
