@@ -307,8 +307,11 @@ datasheet, each with the run that made it.
    * - X6
      - CI ran 2972 s on a clean clone.
      - medium
-     - The coil fault is caught by the bank bench's delivered share instead of a whole trim,
-       the stress record is 60 ns, and the temperature row runs bursts at a fixed code.
+     - The coil fault is caught by the bank bench's delivered share instead of a whole trim
+       (the fault stage fell to 411 s), the stress record is 60 ns, and the temperature row
+       runs bursts at a fixed code. With the tempco and pushing benches added, `.ci/run` on a
+       clean clone of 6827749 took 2907 s, over the 45-minute bound, with the machine shared
+       for its first quarter hour. The spec stage (2124 s) is the rest of the work.
      - CI wall time in the closing note of each landing
    * - X8
      - The drawn drains differ: DP 653 fF and DN 676 fF, with DN coupled to the G4 line.
