@@ -1227,7 +1227,7 @@ resistance rises 1.4e-3/K, so the feed falls when hot: VGB at tt moves from 0.86
 0.8269 V to 0.8762, 0.8474 and 0.8256 V at -40, 27 and 85 C (standby operating points). With
 both, the tempco bench reads 13.84 MHz at tt, 12.27 at ss_hot and 12.77 at ff_hot, and
 ff_hot_caphigh drifts 0.272 MHz (scratch runs of `signoff sim` on the working tree that became
-the commit after 094c48c).
+f53b219, with the flying capacitor still at 8.5 pF).
 
 Pushing on VDDC
 ---------------
