@@ -13,43 +13,43 @@ SEED = 20240
 IDLE_VPK_V = 0.20
 BURST_VPK_V = 0.45
 
-# model fit at tt: signoff sim signoff/nipox.toml model --corner tt on d16702d
+# model fit at tt: signoff sim signoff/nipox.toml model --corner tt, CI run on 6827749
 PARAMETERS = dict(
     model.FIXED,
-    l_nh=2.70869,
-    c_tank_ff=1105.04,
-    c_bit0_ff=8.59702,
-    c_bit1_ff=17.1983,
-    c_bit2_ff=34.3990,
-    c_bit3_ff=68.8003,
-    c_bit4_ff=137.567,
-    c_core_ff=343.496,
-    c_core_slope_ff_per_v=-375.418,
-    c_var_ff=8.14685,
-    v_var_v=0.895806,
-    w_var_v=0.197097,
-    amp_v=1.10184,
-    amp_slope=0.933992,
+    l_nh=2.70956,
+    c_tank_ff=1101.61,
+    c_bit0_ff=8.53411,
+    c_bit1_ff=17.072,
+    c_bit2_ff=34.1456,
+    c_bit3_ff=68.2854,
+    c_bit4_ff=136.54,
+    c_core_ff=314.983,
+    c_core_slope_ff_per_v=-329.88,
+    c_var_ff=8.14151,
+    v_var_v=0.895759,
+    w_var_v=0.197254,
+    amp_v=1.06483,
+    amp_slope=0.868582,
 )
 
-# code 0 and code 31 in Hz from the trim bench at the locked corners, CI run on 5397cc1
-# (signoff run signoff/nipox.toml, figures recorded in commit bb336d7)
+# code 0 and code 31 in Hz from the trim bench at the locked corners, CI run on 6827749
 CORNERS = {
-    "tt": (2.542e9, 2.334e9),
-    "ss_cold": (2.548e9, 2.310e9),
-    "ss_hot": (2.469e9, 2.221e9),
-    "ff_hot": (2.517e9, 2.342e9),
-    "ff_hot_lv": (2.498e9, 2.322e9),
+    "tt": (2.57215e9, 2.36087e9),
+    "ss_cold": (2.53489e9, 2.30822e9),
+    "ss_hot": (2.52414e9, 2.26004e9),
+    "ff_hot": (2.60572e9, 2.41602e9),
+    "ff_hot_lv": (2.58486e9, 2.40048e9),
 }
 
 # relative standard deviation of the step from code k to k + 1, 30 mismatch samples of the
-# bank bench: signoff sim signoff/nipox.toml bank --corner tt --samples 30, working tree on bb336d7
+# bank bench: signoff sim signoff/nipox.toml bank --corner tt --samples 30, CI run on 6827749
 STEP_SIGMA = [
-    0.0027, 0.0027, 0.0028, 0.0034, 0.0025, 0.0028, 0.0025, 0.0064, 0.0022, 0.0028,
-    0.0024, 0.0031, 0.0025, 0.0027, 0.0024, 0.0049, 0.0025, 0.0029, 0.0028, 0.0033,
-    0.0022, 0.0027, 0.0022, 0.0062, 0.0024, 0.0028, 0.0025, 0.0032, 0.0020, 0.0026,
-    0.0021,
+    0.0017, 0.0021, 0.0016, 0.0039, 0.0016, 0.0021, 0.0018, 0.0053, 0.0014, 0.0020,
+    0.0016, 0.0040, 0.0017, 0.0020, 0.0016, 0.0059, 0.0017, 0.0020, 0.0017, 0.0040,
+    0.0018, 0.0022, 0.0016, 0.0053, 0.0016, 0.0022, 0.0017, 0.0039, 0.0015, 0.0023,
+    0.0018,
 ]
+
 
 
 def run_population(parameters, corners, step_sigma, count, seed):
