@@ -112,7 +112,7 @@ extraction and every other block as a schematic netlist. The runs are listed aft
 | Rail loop phase margin, divider on and off | 60.6 and 54.3 deg | own rows, at least 45 deg | ff_hot | extracted | CI 6827749 |
 | Reference start after PD falls | 5.7 ns, IREF 11.3 uA, before the bias change | starts | ss_cold | schematic | run D |
 | Phase noise at 1 MHz, Leeson estimate | -120.4 dBc/Hz | stretch, at most -112 dBc/Hz | ff_hot_lv | extracted | CI 6827749 |
-| Trim yield, parts within 6 MHz | 100 % of 1000, worst 2.55 MHz, on the model fit before the bias change | at most 6 MHz | five corners with bank mismatch | model | run H |
+| Trim yield, parts within 6 MHz | 100 % of 1000, worst 3.15 MHz | at most 6 MHz | five corners with bank mismatch | model | run H |
 | Model against transistors, output power | 0.107 dB | at most 0.7 dB | tt, code 15, 1.20 V | model and extracted | CI 6827749 |
 | Drawn core area (nipox_osc) | 60,460 um2 | none | | layout | CI 6827749 |
 
@@ -130,12 +130,12 @@ on-state thick bank switch negative thermal noise.
 | E | `signoff sim signoff/nipox.toml powerdown --corner ff_hot` | commit 7435a47 |
 | F | `signoff sim signoff/nipox.toml system --corner tt` | commit 7435a47 |
 | G | a scratch deck of nipox_ctrl on the kit's cell netlists, 0.15 pF on core_on and an ideal EN edge of 0.1 ns, not kept | circuits of c8241d4 |
-| H | `make trim-yield` | commit 1013503 |
-| I | `signoff sim signoff/nipox.toml` with the model and trim benches at every corner and the start-up bench at tt and ss_cold at code 31, drawn by doc/plots.py | model bench on d16702d, start-up and trim on c8241d4 |
+| H | `make trim-yield` | commit 824f765 |
+| I | doc/plots.py on the run folders of the CI run on 6827749 (trim at every locked corner, start-up at code 31 at tt and ss_cold, model at tt) and of run K (model at the other corners) | commit 824f765 |
 | J | `make tempco` (trim at 27 C, then the chosen code at -40 and 85 C, at tt, ss_hot and ff_hot) | commit f53b219 |
 | K | `signoff sim signoff/nipox.toml model --corner ss_cold,ss_hot,ff_hot,ff_hot_lv` | commit f53b219 |
 
-Runs A to I were made before the bias change of f53b219 and are kept where no newer run exists. The circuits of f53b219 and 6827749 are the same.
+Runs A to G were made before the bias change of f53b219 and are kept where no newer run exists. The circuits of f53b219 and 6827749 are the same.
 
 ## Per corner
 
@@ -154,7 +154,7 @@ also sits lower at ff (design notes, "Crossings and mismatch after the temperatu
 
 ![Start-up envelope](startup.png)
 
-Start-up at code 31, the slowest code, at tt and ss_cold, on the extracted core (run I).
+Start-up at code 31, the slowest code, at tt and ss_cold, on the extracted core (CI run on 6827749, drawn in run I).
 
 ![Frequency against trim code](frequency_code.png)
 
@@ -179,10 +179,8 @@ at the chosen code (run J). The dotted lines are the 2.400 and 2.4835 GHz band e
 2.440 GHz target. Trimmed at 27 C, the three corners stay between 2.4222 and 2.4558 GHz from -40
 to 85 C (codes 19, 12 and 30).
 
-The plots are drawn by doc/plots.py. The start-up, code, VTUNE and VDDC plots come from the run
-folders of run I, before the bias change of f53b219, and have not been redrawn. The temperature
-plot comes from the CI run and run J. `make plots` makes all of
-them in one go.
+The plots are drawn by doc/plots.py from the run folders named under each (run I). `make plots`
+makes all of them in one go from fresh runs.
 
 ## Behavioural model
 
@@ -200,28 +198,25 @@ frequency against code and the varactor's against VTUNE from AC runs of the macr
 core off, and the core's frequency and output power at VDDC of 1.14, 1.20 and 1.26 V. At tt
 it then runs the compiled model and the whole macro at code 15 and 1.20 V.
 
-At every locked corner, at the corner's VDDC, from `signoff sim signoff/nipox.toml model` on d16702d (run I), before the bias change:
+At every locked corner, at the corner's VDDC, from the model bench in the CI run on 6827749 (tt)
+and run K (the other corners):
 
 | Corner | Amplitude at 1.20 V (V) | Slope (V/V) | Core capacitance (fF) | Model and macro, code 15 (GHz) | Model and macro, output power (dBm) | Power error (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.102 | 0.934 | 343 | 2.4345 and 2.4397 | 10.84 and 10.91 | 0.072 |
-| ss_cold | 1.087 | 0.900 | 266 | 2.4282 and 2.4312 | 10.27 and 10.34 | 0.065 |
-| ss_hot | 0.984 | 0.855 | 370 | 2.3457 and 2.3514 | 9.39 and 9.43 | 0.048 |
-| ff_hot | 1.116 | 1.001 | 461 | 2.4249 and 2.4315 | 11.40 and 11.46 | 0.057 |
-| ff_hot_lv | 1.083 | 0.971 | 422 | 2.4043 and 2.4125 | 10.20 and 10.25 | 0.048 |
+| tt | 1.065 | 0.869 | 315 | 2.4599 and 2.4688 | 10.54 and 10.65 | 0.107 |
+| ss_cold | 1.117 | 0.914 | 281 | 2.4177 and 2.4233 | 10.52 and 10.63 | 0.107 |
+| ss_hot | 0.889 | 0.731 | 325 | 2.3869 and 2.4023 | 8.53 and 8.63 | 0.096 |
+| ff_hot | 1.018 | 0.865 | 358 | 2.5023 and 2.5134 | 10.58 and 10.67 | 0.092 |
+| ff_hot_lv | 0.982 | 0.860 | 340 | 2.4802 and 2.4961 | 9.37 and 9.47 | 0.097 |
 
-On the circuits of f53b219 the refit gives an output power error of 0.107, 0.096, 0.092 and 0.097
-dB at ss_cold, ss_hot, ff_hot and ff_hot_lv (run K), and 0.107 dB at tt, with the model 8.9 MHz below the macro (CI run on 6827749). The model then runs 5.7
-to 15.9 MHz below the macro at code 15 (15.9 MHz at ff_hot_lv), wider than before, and the trim
-yield has not been rerun on the new fits.
-
-The row holds at tt only, against 0.7 dB. At code 15 the model runs 3.0 to 8.1 MHz below the
-macro, about one trim step, and its core fit comes from a run of the core and coils alone with
-ideal code drives. Against the codes that the trim bench measured (run I), the model's curve is
-within 13 MHz at every corner except ss_hot at code 31, where it runs 21.2 MHz high. There the
-running macro spans 248 MHz from code 0 to 31, against the model's 214 MHz, which comes from AC
-runs with the core off. The model's frequency is therefore good to about two trim steps, and a
-system simulation that needs the carrier closer must take it from the trim bench. The fitted curve shape is what the trim yield uses, scaled to each corner's
+The row holds at tt only, against 0.7 dB. At code 15 the model runs 5.7 to 15.9 MHz below the
+macro, one to two trim steps, and its core fit comes from a run of the core and coils alone with
+ideal code drives. Against the codes that the trim bench measured (CI run on 6827749), the
+model's curve is within 11.4 MHz at tt, ss_cold and ff_hot and within 16.6 MHz at ff_hot_lv. At
+ss_hot it runs 20.2 MHz low at code 0 and 18.9 MHz high at code 31, because the running macro
+spans 264 MHz from code 0 to 31 there against the model's 225 MHz, which comes from AC runs with
+the core off. The model's frequency is therefore good to about two trim steps, and a system
+simulation that needs the carrier closer must take it from the trim bench. The fitted curve shape is what the trim yield uses, scaled to each corner's
 measured code 0 and code 31, so the offset does not enter it. The logic bench shows the
 compiled model's frequency within 0.23 MHz of the model's equations in Python (run B).
 
@@ -231,10 +226,11 @@ bench's records in the CI run on 65cb3a5), so start-up and the datasheet's timin
 from the transistor benches, never from the model.
 
 Production trim was run on 1000 model parts (`make trim-yield`, run H), 200 at each locked
-corner, with each part's code-to-frequency steps spread by the standard deviation of the bank
-bench's 30 mismatch samples at tt. Every part trimmed within 6 MHz, the worst at 2.55 MHz at
-ff_hot_lv, and none was flagged. The parts are evaluated on the model's frequency equation in
-Python, not in ngspice.
+corner, on the model fit at tt and each corner's code 0 and code 31 from the CI run on 6827749,
+with each part's code-to-frequency steps spread by the standard deviation of that run's 30 bank
+mismatch samples at tt. Every part trimmed within 6 MHz, the worst at 3.15 MHz at tt, and none
+was flagged. The parts are evaluated on the model's frequency equation in Python, not in
+ngspice.
 
 ## Control logic
 
@@ -286,4 +282,4 @@ These stand in signoff/pending with their best figures.
 
 The crossings are run with `make crossings` and the mismatch samples with `make mismatch`, here
 the trim half of each on f53b219. The trim yield above takes the bank's mismatch of its steps and the spread over the
-locked corners, from the model fit of d16702d, before the bias change.
+locked corners, from the CI run on 6827749 (run H).
