@@ -1212,7 +1212,8 @@ drift at tt with the high supplies comes from VCAS and 40 % from the gate mean.
 
 The last row's figures are the trim bench at each crossing (`signoff sim benches/crossings.toml
 trim --samples 0`) on the bias before the temperature change. The doubled divider (0.55 mA)
-speeds the rail's recovery and adds about 0.28 mA to the standby current through its copy. At ff_hot_caphigh 0.408 MHz remains, from the
+speeds the rail's recovery and adds about 0.28 mA to the standby current through its copy
+(``make standby`` on ae8b153 reads 1.36 mA at tt against 1.07 mA on c8241d4). At ff_hot_caphigh 0.408 MHz remains, from the
 gate-mean tail of about -3 mV at 25 to 30 ns, and halving the gate resistors in a scratch copy
 gave 0.268 MHz. Between VDDC 1.14 and 1.26 V at tt the settled VCAS moves by 3 uV and the rail
 by 14 uV, so the VDDC pushing of +0.28 MHz/mV sits in the core and not in the bias.
@@ -1327,8 +1328,7 @@ does not follow VDDC, or a regulator that can also sink, would remove the trade.
 Crossings and mismatch after the temperature cure
 -------------------------------------------------
 
-The trim half of `make crossings` and five seeds at ss_hot were run on f53b219 (the ff_cold_hv
-samples and the fifth ss_hot sample did not finish in the time available). The temperature cure
+The trim half of `make crossings` was run on f53b219. The temperature cure
 takes most of the drift out, but it also widens the process spread at 27 C: the rail sits at
 1.4533 V at ss and 1.3859 V at ff, so at -0.3 MHz/mV the fast parts run about 20 MHz higher
 than the slow ones beyond what the devices give. The fast corners now trim near the top of the
@@ -1380,8 +1380,91 @@ crossings run out of range.
      - 0.943
 
 Against the older design (make crossings on 302d588) code 31 at ff, -40 C and the high supplies
-moved from 2.4486 to 2.4504 GHz. With mismatch at ss_hot, code 0 runs 2.508 to 2.529 GHz and
-code 31 2.255 to 2.258 GHz in the four finished samples, so the reach that two of five samples
-missed before is now met there, and the drift is 0.165 to 0.276 MHz. The next step for the
-reach is a rail whose level does not follow the process, with the same temperature slope, so
-that the fast parts come back to mid code.
+moved from 2.4486 to 2.4504 GHz.
+
+``make mismatch`` ran whole on 21d37ec (the circuits of f53b219), five fixed seeds at each of
+tt, ss_hot and ff_cold_hv:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
+     - Code 0 / 31 (GHz)
+     - Error (MHz)
+     - Drift (MHz)
+     - Eff. (%)
+   * - tt 1 to 5
+     - 17 to 20
+     - 2.5557 to 2.5780 / 2.3517 to 2.3626
+     - 0.43 to 2.79
+     - 0.051 to 0.205
+     - 29.0 to 30.3
+   * - ss_hot 1
+     - 9
+     - 2.5141 / 2.2584
+     - 3.40
+     - 0.214
+     - 24.7
+   * - ss_hot 2
+     - 10
+     - 2.5223 / 2.2599
+     - 1.88
+     - 0.222
+     - 23.9
+   * - ss_hot 3
+     - 9
+     - 2.5085 / 2.2567
+     - 1.24
+     - 0.165
+     - 24.9
+   * - ss_hot 4
+     - 10
+     - 2.5173 / 2.2551
+     - 3.18
+     - 0.214
+     - 24.1
+   * - ss_hot 5
+     - 11
+     - 2.5291 / 2.2580
+     - 2.11
+     - 0.276
+     - 23.1
+   * - ff_cold_hv 1
+     - 31
+     - 2.6132 / 2.4427
+     - 2.69
+     - 0.021
+     - 36.2
+   * - ff_cold_hv 2
+     - 31, flagged
+     - 2.6217 / 2.4488
+     - 8.80
+     - 0.041
+     - 36.0
+   * - ff_cold_hv 3
+     - 31
+     - 2.6067 / 2.4381
+     - 1.93
+     - 0.001
+     - 36.3
+   * - ff_cold_hv 4
+     - 31
+     - 2.6162 / 2.4441
+     - 4.10
+     - 0.033
+     - 36.1
+   * - ff_cold_hv 5
+     - 31, flagged
+     - 2.6308 / 2.4545
+     - 14.46
+     - 0.087
+     - 35.7
+
+Mismatch now spreads code 0 at ss_hot by a standard deviation of 7.9 MHz, against about
+19 MHz on 302d588, and every ss_hot and tt sample reaches both ends with room (code 0 at least
+2.5085 GHz, code 31 at most 2.3626 GHz). Every ff_cold_hv sample trims to code 31 and misses
+the 2.417 GHz end by 21 to 37 MHz, and two of them miss the 6 MHz trim row and are flagged. The
+drift row is missed only by ss_hot sample 5 (0.276 MHz). The next step for the reach is a rail
+whose level does not follow the process, with the same temperature slope, so that the fast
+parts come back to mid code.

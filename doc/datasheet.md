@@ -97,7 +97,7 @@ extraction and every other block as a schematic netlist. The runs are listed aft
 | Thin-oxide stress at VDDC 1.26 V | 1.895 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 6827749 |
 | Thick-oxide stress at VDDC 1.26 V | 2.954 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 6827749 |
 | Power-down current | 3.04 uA | at most 5 uA at ff_hot | ff_hot | extracted | CI 6827749 |
-| Standby current, EN and PD low | 1.07 mA (70.6 uA VDDC, 1.00 mA VDDB) before the bias change, about 0.28 mA more since the divider's copy doubled (not rerun) | none | tt | extracted | run C |
+| Standby current, EN and PD low | 1.36 mA at tt (70.6 uA VDDC, 1.29 mA VDDB); 1.08 mA ss_cold, 1.14 mA ss_hot, 1.77 mA ff_hot, 1.53 mA ff_hot_lv | none | every locked corner | extracted | run C |
 | Code 0, slowest part | 2.524 GHz | own row, at least 2.460 GHz | ss_hot | extracted | CI 6827749 |
 | Code 31, fastest part | 2.416 GHz | own row, at most 2.420 GHz | ff_hot | extracted | CI 6827749 |
 | Trim step beside the trimmed code | 8.14 MHz | own row, at most 10 MHz | ss_hot, codes 10 and 11 | extracted | CI 6827749 |
@@ -125,7 +125,7 @@ on-state thick bank switch negative thermal noise.
 | CI 6827749 | `.ci/run` on a clean clone (`signoff run signoff/nipox.toml` and `signoff/nipox_osc.toml`) | commit 6827749 |
 | A | `signoff sim signoff/nipox.toml flow` | commit c8241d4 |
 | B | `signoff sim signoff/nipox.toml logic` | commit c8241d4 |
-| C | `make standby` | commit c8241d4 |
+| C | `make standby` | commit ae8b153 |
 | D | `signoff sim signoff/nipox.toml refstart --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_lv` | commit c8241d4 |
 | E | `signoff sim signoff/nipox.toml powerdown --corner ff_hot` | commit 7435a47 |
 | F | `signoff sim signoff/nipox.toml system --corner tt` | commit 7435a47 |
@@ -277,9 +277,9 @@ These stand in signoff/pending with their best figures.
 | Pushing on VDDC at code 15, tt | 0.250 MHz/mV | own row, at most 0.05 MHz/mV |
 | Code 31 at the cold crossings | 2.4504 GHz at ff, -40 C, VDDC 1.26 V, VDDB 1.98 V, trimmed to 10.39 MHz and flagged; 2.4328 GHz at ff, -40 C, low supplies; 2.4235 GHz at ss, -40 C, res and cap low | at most 2.417 GHz at the crossings |
 | Drift at the crossings | 1.481 MHz at ff, 85 C, res and cap high; 0.943 MHz at ss, 85 C, high supplies; 0.336 MHz at tt, high supplies | at most 0.25 MHz |
-| Drift with mismatch | 0.276 MHz in one of four finished ss_hot samples | at most 0.25 MHz |
-| Reach with mismatch | met in four finished ss_hot samples, the ff_cold_hv samples not run to the end | 2.463 and 2.417 GHz |
+| Drift with mismatch | 0.276 MHz in ss_hot sample 5, the other fourteen samples at most 0.222 MHz | at most 0.25 MHz |
+| Code 31 with mismatch | 2.4381 to 2.4545 GHz in the five ff_cold_hv samples, two flagged (8.80 and 14.46 MHz); met at tt and ss_hot | at most 2.417 GHz |
 
 The crossings are run with `make crossings` and the mismatch samples with `make mismatch`, here
-the trim half of each on f53b219. The trim yield above takes the bank's mismatch of its steps and the spread over the
+the trim half of `make crossings` on f53b219 and `make mismatch` on 21d37ec (the same circuits). The trim yield above takes the bank's mismatch of its steps and the spread over the
 locked corners, from the CI run on 6827749 (run H).
