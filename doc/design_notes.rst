@@ -1379,6 +1379,9 @@ crossings run out of range.
      - 2.5437 / 2.2676
      - 0.943
 
+The start-up half of ``make crossings`` (on be0f90e) reads at most 4.82 ns, at ss, -40 C, res and
+cap low and code 31, against 25 ns.
+
 Against the older design (make crossings on 302d588) code 31 at ff, -40 C and the high supplies
 moved from 2.4486 to 2.4504 GHz.
 
