@@ -25,7 +25,7 @@ let step = 0
 while step < 32
   alterparam code = $&step
   reset
-  ac lin 601 2.0g 3.5g
+  ac lin 361 2.3g 3.2g
   let reactance = imag(v(xdut.dp) - v(xdut.dn))
   let resistance = real(v(xdut.dp) - v(xdut.dn))
   let delivered = mag(v(rfp) - v(rfn))^2 / (50 * resistance)

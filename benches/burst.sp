@@ -6,9 +6,10 @@ nipox bursts at codes 0, 31 and 0, a power-down pulse and a fresh enable
 vvddc vddc 0 {vdd}
 vvddb vddb 0 {vddb}
 
-* bursts at 1, 61, 106 and 1400 ns; pd pulse at 132 ns with en still high
+* bursts at 1, 61, 106 and 420 ns; pd pulse at 132 ns with en still high
+* en stays high for 263 ns after pd is released, well past the rail and bias settling, before the fresh edge
 ven en_s 0 pwl(0 0 1n 0 1.1n {vdd} 41n {vdd} 41.1n 0 61n 0 61.1n {vdd} 86n {vdd} 86.1n 0
-+ 106n 0 106.1n {vdd} 1300n {vdd} 1300.1n 0 1400n 0 1400.1n {vdd} 1430n {vdd} 1430.1n 0)
++ 106n 0 106.1n {vdd} 400n {vdd} 400.1n 0 420n 0 420.1n {vdd} 450n {vdd} 450.1n 0)
 vpd pd_s 0 pwl(0 0 132n 0 132.1n {vdd} 137n {vdd} 137.1n 0)
 
 * code 0, then 31 from 43 ns, then 0 from 88 ns, each 18 ns ahead of the enable edge
@@ -29,7 +30,7 @@ xport rfp rfn vpk tester_port
 * 0.9 uA rms over 10 GHz is the thermal noise of about 180 ohm across it, and a new
 * sample every 50 ps sets five times fewer breakpoints than one every 10 ps
 inoise xdut.dn xdut.dp dc 0 trrandom(2 50p 0 0.9u 0)
-.tran 100p 1440n
+.tran 100p 460n
 
 .control
 set num_threads=1

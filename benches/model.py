@@ -164,10 +164,7 @@ def main():
     parameters = dict(model.FIXED, l_nh=inductance * 1e9, **fitted, **varactor)
 
     # whole macro, as the tester runs a burst
-    record = sim.run_deck(folder, "macro15", sim.macro_deck(
-        run, "macro15", vdd=vdd, vddb=run["vddb"], en=[(0, 0), (tester.EN_RISE, 1)], pd=[(0, 0)], trim=[(0, CODE)],
-        vtune=[(0, 0.9)], stop=tester.STOP, step=STEP, saves=sim.BURST_SAVES + ["v(xdut.vgb)", "v(xdut.vcas)"]),
-        sim.BURST_NAMES + ["vgb", "vcas"])
+    record = tester.Tester(run, step=STEP).record(CODE, tester.STOP, "macro15")
     macro = sim.burst_figures(record, vdd, run["vddb"], *tester.WINDOW)
     vgb = wave.mean_over(record["time"], record["vgb"], *tester.WINDOW)
     vcas = wave.mean_over(record["time"], record["vcas"], *tester.WINDOW)

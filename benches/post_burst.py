@@ -47,11 +47,11 @@ def main():
         edge = wave.edge_time(time, table["en"], vdd / 2, rising=False, after=(falling - 1) * 1e-9)
         stops.append(stop(edge, reference, following))
     pulse = wave.edge_time(time, table["pd"], vdd / 2, after=130e-9)
-    stops.append(stop(pulse, third, 1400))
+    stops.append(stop(pulse, third, 420))
     checks["stops within 10 ns"] = max(stops) < STOP_MAX_S
-    checks["no burst without a fresh edge"] = wave.amplitude(*window(170, 1300)) < 0.05 * third
+    checks["no burst without a fresh edge"] = wave.amplitude(*window(170, 400)) < 0.05 * third
     # same place in the burst as the third window, so both see the same settling
-    fourth = wave.amplitude(*window(1418, 1426))
+    fourth = wave.amplitude(*window(438, 446))
     checks["fresh edge starts"] = fourth > AMPLITUDE_MIN_V and abs(20 * math.log10(fourth / third)) < 1
 
     for name, passed in checks.items():

@@ -9,16 +9,20 @@ MID_CODE = 15
 RANGES = {"vddc": ("vdd", 1.14, 1.26), "vddb": ("vddb", 1.62, 1.98)}
 
 
+def burst(run, supply, key, level):
+    tester = Tester(dict(run, **{key: level}))
+    table = tester.record(MID_CODE, STOP, f"{supply}_{level:.2f}")
+    return tester.figures(table, *WINDOW)["frequency_hz"]
+
+
 def main():
     run = sim.environment()
+    ends = [(supply, key, level) for supply, (key, low, high) in RANGES.items() for level in (low, high)]
+    found = dict(zip(ends, sim.together([(burst, run, *end) for end in ends])))
     for supply, (key, low, high) in RANGES.items():
-        found = []
         for level in (low, high):
-            tester = Tester(dict(run, **{key: level}))
-            table = tester.record(MID_CODE, STOP, f"{supply}_{level:.2f}")
-            found.append(tester.figures(table, *WINDOW)["frequency_hz"])
-            print(f"code {MID_CODE}, {supply} {level:.2f} V: {found[-1] / 1e9:.5f} GHz")
-        slope = (found[1] - found[0]) / (high - low)
+            print(f"code {MID_CODE}, {supply} {level:.2f} V: {found[supply, key, level] / 1e9:.5f} GHz")
+        slope = (found[supply, key, high] - found[supply, key, low]) / (high - low)
         print(f"pushing on {supply}: {slope / 1e9:+.4f} MHz/mV")
         print(f"{supply}_mhz_per_mv = {abs(slope) / 1e9:.4f}")
     return 0

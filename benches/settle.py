@@ -15,8 +15,8 @@ SPAN = 10e-9
 
 def main():
     tester = Tester(sim.environment())
-    result = tester.trim()
-    table = tester.record(result.code, PACKET_STOP, f"packet{result.code}")
+    result = tester.trim(PACKET_STOP)
+    table = tester.packet(result.code, PACKET_STOP)
     time, vout = table["time"], table["vout"]
     final = wave.frequency(time, vout, *FINAL_WINDOW)
 

@@ -1,5 +1,6 @@
 """Peak oxide stress on every MOS of the macro through a burst, a tuning sweep and power-down."""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -17,17 +18,26 @@ def main():
     text = run["netlist"].read_text() + "\n" + (sim.ROOT / "circuits" / "nipox.spice").read_text()
     devices = netlist.devices(netlist.read_subcircuits(text), "nipox", "xdut", TOP_PORTS)
 
+    # each VTUNE level holds 4 ns, because the peaks come within the first ns after a step
+    # while the start-up overshoot needs the first 15 ns
     deck = sim.macro_deck(
         run, "stress", vdd=vdd, vddb=vddb,
-        en=[(0, 0), (1e-9, 1), (40e-9, 0)], pd=[(0, 0), (48e-9, 1), (54e-9, 0)],
-        trim=[(0, code)], vtune=[(0, 0.9), (15e-9, 0.9), (15.1e-9, 0.3), (24e-9, 0.3), (24.1e-9, 1.5), (33e-9, 1.5), (33.1e-9, 0.9)],
-        stop=60e-9, step=2e-12, saves=[])
+        en=[(0, 0), (1e-9, 1), (27e-9, 0)], pd=[(0, 0), (35e-9, 1), (41e-9, 0)],
+        trim=[(0, code)], vtune=[(0, 0.9), (15e-9, 0.9), (15.1e-9, 0.3), (19e-9, 0.3), (19.1e-9, 1.5), (23e-9, 1.5), (23.1e-9, 0.9)],
+        stop=47e-9, step=2e-12, saves=[])
     folder = run["folder"]
-    (folder / "stress.sp").write_text(deck)
-    sim.run_ngspice(folder, "stress")
 
-    voltages = netlist.node_voltages(netlist.read_raw(folder / "stress.raw"))
-    worst = wave.worst_stress(devices, voltages)
+    # the raw file holds every node, so the shared results are the worst cases read from it
+    def reduce():
+        voltages = netlist.node_voltages(netlist.read_raw(folder / "stress.raw"))
+        worst = wave.worst_stress(devices, voltages)
+        drain = max(voltages["xdut.dp"].max(), voltages["xdut.dn"].max())
+        (folder / "stress.worst").write_text(json.dumps({"worst": worst, "drain": float(drain)}))
+        (folder / "stress.raw").unlink()
+
+    sim.run_shared(folder, "stress", deck, kept=(".worst",), finish=reduce)
+    found = json.loads((folder / "stress.worst").read_text())
+    worst = found["worst"]
     for group in ("thin", "thick"):
         if group not in worst:
             raise netlist.NetlistError(f"the macro has no {group}-oxide device")
@@ -37,8 +47,7 @@ def main():
     print(f"devices: {counts['thin']} thin, {counts['thick']} thick")
     print(f"thin_max_v = {worst['thin'][0]:.4f}")
     print(f"thick_max_v = {worst['thick'][0]:.4f}")
-    print(f"drain_peak_v = {max(voltages['xdut.dp'].max(), voltages['xdut.dn'].max()):.4f}")
-    (folder / "stress.raw").unlink()
+    print(f"drain_peak_v = {found['drain']:.4f}")
     return 0
 
 

@@ -32,13 +32,13 @@ def main():
         code = result.code
         reference = trim.TARGET_HZ + result.error_hz
         print(f"trimmed at {REFERENCE} C: code {code}, {reference / 1e9:.5f} GHz, flags: {', '.join(result.flags) or 'none'}")
+        found = dict(zip(TEMPERATURES, sim.together([(burst, run, temp, code) for temp in TEMPERATURES])))
     else:
         code = MID_CODE
-        reference = burst(run, REFERENCE, code)
-
-    found = {REFERENCE: reference}
-    for temp in TEMPERATURES:
-        found[temp] = burst(run, temp, code)
+        temperatures = (REFERENCE, *TEMPERATURES)
+        found = dict(zip(temperatures, sim.together([(burst, run, temp, code) for temp in temperatures])))
+        reference = found[REFERENCE]
+    found[REFERENCE] = reference
     for temp in sorted(found):
         print(f"code {code} at {temp:+d} C: {found[temp] / 1e9:.5f} GHz, {(found[temp] - reference) / 1e6:+.3f} MHz")
 

@@ -14,7 +14,7 @@ EARLY_WINDOW = (25e-9, 40e-9)
 
 def main():
     tester = Tester(sim.environment())
-    result = tester.trim()
+    result = tester.trim(PACKET_STOP)
     bursts = tester.bursts
 
     # step across the target, from the chosen code and its neighbour on the other side
@@ -24,7 +24,7 @@ def main():
     tester.measure(neighbour)
     step = abs(bursts[code]["frequency_hz"] - bursts[neighbour]["frequency_hz"])
 
-    table = tester.record(code, PACKET_STOP, f"packet{code}")
+    table = tester.packet(code, PACKET_STOP)
     packet = tester.figures(table, *PACKET_WINDOW)
     early = wave.frequency(table["time"], table["vout"], *EARLY_WINDOW)
     error = packet["frequency_hz"] - trim.TARGET_HZ

@@ -1471,3 +1471,39 @@ the 2.417 GHz end by 21 to 37 MHz, and two of them miss the 6 MHz trim row and a
 drift row is missed only by ss_hot sample 5 (0.276 MHz). The next step for the reach is a rail
 whose level does not follow the process, with the same temperature slope, so that the fast
 parts come back to mid code.
+
+CI time of the sign-off benches
+-------------------------------
+
+The sign-off run on 6827749 spent about 15,200 single-thread seconds in its spec stage (2124 s
+on 8 cores), mostly in the trim bench (5000 s, five serial bursts a corner), stress (2640 s),
+burst (2020 s) and start-up (1745 s). About two thirds of each transient step is device
+evaluation, so the time follows the simulated length. The benches were changed without
+changing what is judged:
+
+- The start-up bench is a command bench that runs the tester's burst at code 0 or 31. That deck
+  is the one the trim bench runs at its end codes, so identical decks share one run through
+  build/shared_runs, found by a digest of the deck with the project's includes expanded. The
+  signoff settings that no expression reads are left out of the digest, so the stress runs at
+  ff_hot_lv (the same process, temperature and supplies at these points) share those of
+  ff_hot.
+- The trim bench runs code 0 and code 31 together, then the interpolated code as its 150 ns
+  packet beside both neighbours. The first 60 ns of a packet are the burst's simulation, so the
+  same figures are read from it.
+- The tempco bench runs its three temperatures together, and the pushing bench its four
+  supply ends, at most three ngspice runs at once inside a bench.
+- The stress record holds each VTUNE level for 4 ns instead of 7 to 9 ns (47 ns in all). In a
+  60 ns record at ss_cold every level's peak came within 4 ns of its step.
+- The burst bench keeps EN high for 263 ns after the power-down pulse instead of 1.16 us. The
+  output stays at the noise floor over the longer record at every locked corner.
+- The bank AC sweep covers 2.3 to 3.2 GHz on the same 2.5 MHz grid, which holds every
+  resonance seen (2.53 to 2.97 GHz).
+
+Against the CI run on 6827749, at the corner where each row binds (`signoff sim signoff/nipox.toml
+BENCH --corner ...` on the working tree before the change was committed): the trim bench at
+tt read the same code, power, efficiency, error, code 0 and 31, step and drift in 374 s against
+990 s, and an earlier form of it (one neighbour) the same at ss_hot; start-up at
+ff_hot_lv code 31 5.5985 ns against 5.5984 ns; stress at ss_cold, code 0, 1.26 and 1.98 V
+1.8947 V thin and 2.9539 V thick, unchanged; the burst bench at tt, tempco at tt, pushing at tt
+and the bank and model benches unchanged. The stress run fell from 133 to 85 s, the burst run
+from 399 to 176 s, tempco at tt from 329 to 101 s of wall time and pushing from 424 to 204 s.
