@@ -1,9 +1,9 @@
 * nipox oscillator core
 
 .subckt nipox_bank_unit P N G PULL VSS
-xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ about 24 ff, two in series less the off switch and the drawn plate wiring give about 6.5 mhz near 2.44 ghz
+xtop P a sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ about 27 ff at nominal; sized so code 31 still reaches 2.417 ghz with the mim 16 % low at ff and -40 c, while the step at ss_hot with the mim high stays under 10 mhz
 xswitch a G b VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ thick, the off switch sees most of the drain swing; 7 um trades on-state loss against off capacitance
-xbottom N b sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ mirror of xtop, n on the top plate
+xbottom N b sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ mirror of xtop, n on the top plate
 xpulla a PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kohm, far above the plate reactance
 xpullb b PULL VSS sky130_fd_pr__res_high_po w=0.35 l=40  $ same as the a side
 .ends nipox_bank_unit
@@ -43,8 +43,8 @@ xrvp vgp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ about 5 kohm, gate held
 xrvn vgn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5  $ mirror of xrvp
 
 * centring; the drawn drain wiring is the corner-stable capacitance
-xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff
-xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ mirror of xcentrep
+xcentrep VSS DP VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sets the centre, 3.3 mhz lower per um of w or 0.47 mhz per ff; 4 um moves code 31 at ff and -40 c under 2.417 ghz, and code 0 at ss_hot keeps 27 mhz above 2.484 ghz
+xcentren VSS DN VSS VSS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror of xcentrep
 
 * output capacitors
 xcop DP XP sky130_fd_pr__cap_mim_m3_1 w=42 l=42  $ 3.6 pf, with the 4 nh output coil each drain sees about 90 ohm

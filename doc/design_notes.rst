@@ -1507,3 +1507,75 @@ ff_hot_lv code 31 5.5985 ns against 5.5984 ns; stress at ss_cold, code 0, 1.26 a
 1.8947 V thin and 2.9539 V thick, unchanged; the burst bench at tt, tempco at tt, pushing at tt
 and the bank and model benches unchanged. The stress run fell from 133 to 85 s, the burst run
 from 399 to 176 s, tempco at tt from 329 to 101 s of wall time and pushing from 424 to 204 s.
+
+Reach at the cold fast crossings
+--------------------------------
+
+Code 31 at ff, -40 C and the high supplies ran 2.4504 GHz against the 2.417 GHz row, while
+code 0 at ss_hot ran 2.524 GHz. The bank's range was split in differential capacitance, read
+with a test capacitor across the drains of the core-off tank at each corner (scratch AC decks
+on the extracted core of 21d37ec).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range, code 0 to 31 (fF)
+     - ss_hot
+     - ff_cold_hv
+   * - Core-off tank
+     - 306.3
+     - 220.5
+   * - Core-off tank with the other corner's capacitor corner
+     - 207.5
+     - 329.6
+   * - Running core
+     - 343.8
+     - 193.8
+
+The crossing pairs fast devices with the MIM capacitors low. The bank unit's 3.3 um plate is
+23.8 fF typical, 28.0 fF high and 20.0 fF low, and that accounts for 86 of the 150 fF that the
+cold fast crossing lacks. The running core's own change from code 0 to code 31 (+33 fF at ss_hot,
+-27 fF at ff_cold_hv) gives the rest. The varactor (6.8 and 0.9 fF) and the off switches'
+large-signal excess (2.8 fF at both) are small. The rail is not the cause either: held at
+1.40 V at both corners it makes the reach worse, because at these two corners the cold rail at
+ff sits 31 mV above the hot rail at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (60 ns bursts, extracted core unless named)
+     - ff_cold_hv, code 31 (GHz)
+     - ss_hot, code 0 (GHz)
+     - ss_hot step (MHz)
+   * - Design of 21d37ec
+     - 2.4504
+     - 2.5241
+     - 8.14
+   * - VCAS at ff_cold_hv raised 66 mV to the ss level (ideal source)
+     - about 2.432
+     - 2.5241
+     -
+   * - Plates 3.6 um (scratch copy of the extraction)
+     - 2.4073
+     - 2.5196
+     - 9.76
+   * - Plates 3.5 um, centring devices 4 um (scratch copy of the extraction)
+     - 2.4122
+     - 2.5109
+     - 9.07
+   * - Same, drawn and extracted (kept)
+     - 2.4105
+     -
+     -
+
+The 3.6 um plates leave only 0.24 MHz of the 10 MHz step row, so the kept bank has 3.5 um
+plates, with the centring devices at 4 um taking code 0 down where it has room. In the scratch
+trim at ss_hot it read code 8, 8.785 dBm, 23.78 %, 1.33 MHz and 0.241 MHz of drift, against
+code 10, 8.787 dBm and 23.82 % before. On the drawn core code 31 runs 2.3939 GHz at ff, -40 C and
+the low supplies, and 2.3854 GHz at ss, -40 C with res and cap low.
+
+A plate that does not follow the MIM corner would remove the cause. Thick-oxide pfet gate
+capacitors in accumulation measure 28.0 to 28.5 fF at every corner, and used as the bank's
+plates on the schematic (not drawn) they moved code 31 at ff_cold_hv 117 MHz down and left
+ss_hot within 12 MHz. Their well sits on the switch node, and the kit does not model its
+junction to the substrate, so they were not used.

@@ -10,7 +10,7 @@ CASCODE = dict(w=10.0, l=0.5, fingers=200, island=5, rows=2)  # m2, islands of f
 FOOTER = dict(w=7.5, l=0.15, fingers=400)  # whole footer, one row
 TAPER = dict(w=5.0, l=0.15, n1=2, p1=4, n2=16, p2=32)  # half of each taper stage a side
 VARACTOR = dict(w=5.0, l=2.0, fingers=8)
-CENTRE_MOS = dict(w=1.0, l=2.5, fingers=1)
+CENTRE_MOS = dict(w=4.0, l=2.5, fingers=1)
 DRIVER = dict(w=1.0, l=0.15)
 FEEDBACK_CAP = 24.0  # cf
 COUPLING_CAP = 7.0  # ccv
@@ -18,7 +18,7 @@ OUTPUT_CAP = 42.0  # co
 GATE_RES = 0.75
 VARACTOR_RES = 5.0
 RES_W = 0.35
-BANK = dict(cap=3.3, switch_w=7.0, switch_l=0.5, pull_l=40.0, bits=5, end_dummies=1)
+BANK = dict(cap=3.5, switch_w=7.0, switch_l=0.5, pull_l=40.0, bits=5, end_dummies=1)
 
 LAYERS = dict(
     nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
