@@ -291,8 +291,9 @@ datasheet, each with the run that made it.
      - high
      - Cutting X1 moves the hot corners up and frees range at ss_hot, where the mismatch
        samples now reach. The lower rail at ff moved the fast corners toward code 31, and the
-       cold fast crossings still miss (signoff/pending, design notes, "Crossings and mismatch
-       after the temperature cure").
+       cold fast crossings missed because the MIM plates follow the capacitor corner. The
+       plates grew to 3.5 um and the centring devices to 4 um (design notes, "Reach at the cold
+       fast crossings"). ``make crossings`` and ``make mismatch`` are not yet rerun on them.
      - ``make crossings`` and ``make mismatch`` with the reach rows of
        ``benches/crossings.toml``
    * - X3
@@ -310,8 +311,11 @@ datasheet, each with the run that made it.
      - The coil fault is caught by the bank bench's delivered share instead of a whole trim
        (the fault stage fell to 411 s), the stress record is 60 ns, and the temperature row
        runs bursts at a fixed code. With the tempco and pushing benches added, `.ci/run` on a
-       clean clone of 6827749 took 2907 s, over the 45-minute bound, with the machine shared
-       for its first quarter hour. The spec stage (2124 s) is the rest of the work.
+       clean clone of 6827749 took 2907 s. Trim, tempco and pushing now run independent
+       bursts together, start-up and model read the tester's burst, identical decks share one
+       run, and the stress and burst records are shorter (design notes, "CI time of the
+       sign-off benches"). `.ci/run` on a clean clone of 39866fc took 2390 s (spec stage
+       1779 s, faults 356 s), under 45 minutes but over the 30-minute aim.
      - CI wall time in the closing note of each landing
    * - X8
      - The drawn drains differ: DP 653 fF and DN 676 fF, with DN coupled to the G4 line.

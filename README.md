@@ -27,45 +27,46 @@ source and run, with the plots of the main curves.
 
 ## Results
 
-nipox_osc is drawn by layout/nipox_osc.py (60,460 um2, DRC clean in KLayout and Magic, LVS
+nipox_osc is drawn by layout/nipox_osc.py (60,547 um2, DRC clean in KLayout and Magic, LVS
 matched, drains within 0.11 % of each other, `signoff run signoff/nipox_osc.toml`). Every figure
 below is from the whole macro with nipox_osc simulated from its extraction, all other blocks as
 schematic netlists. The sign-off tool labels such rows "on the schematic" because the other
 blocks are not drawn. Unless a row names another run, the figures come from `signoff run
-signoff/nipox.toml` in `.ci/run` on a clean clone of commit 6827749, and the Bench column names
+signoff/nipox.toml` in `.ci/run` on a clean clone of commit 39866fc, and the Bench column names
 the bench of each. Each can be made alone with `signoff sim signoff/nipox.toml BENCH --corner
 CORNER`.
 
 | Figure | Worst, extracted core | Where | Limit | Bench |
 |---|---|---|---|---|
-| Output power after trim (dBm) | 8.79 | ss_hot, code 10 | at least 7 | trim |
-| Drain efficiency after trim (%) | 23.8 | ss_hot, code 10 | at least 22 (stretch 35) | trim |
-| Frequency error after trim (MHz) | 3.28 | ss_hot, code 10 | at most 6 | trim |
-| Code 0, slowest (GHz) | 2.524 | ss_hot | own row, at least 2.460 | trim |
-| Code 31, fastest (GHz) | 2.416 | ff_hot | own row, at most 2.420 | trim |
-| Step beside the trimmed code (MHz) | 8.14 | ss_hot, codes 10 and 11 | own row, at most 10 | trim |
-| Drift, 25-40 ns against 130-150 ns (MHz) | 0.239 | ss_hot, code 10 | own row, at most 0.25 | trim |
-| Enabled DC power (mW) | 41.5 | tt | at most 60 at tt | trim |
-| Frequency at code 15, -40 and 85 C against 27 C (MHz) | 13.84 | tt (ss_hot 12.24, ff_hot 12.77) | own row, at most 15 | tempco |
-| Pushing at code 15, VDDC / VDDB (MHz/mV) | +0.250 / -0.038 | tt; VDDC not met | own rows, at most 0.05 | pushing |
-| Start-up, enable to 1 dB (ns) | 5.60 | ff_hot_lv, code 31 | at most 25 | startup |
-| Thin-oxide stress (V) | 1.895 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | at most 1.95 | stress |
-| Thick-oxide stress (V) | 2.954 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | at most 5.5 | stress |
+| Output power after trim (dBm) | 8.78 | ss_hot, code 8 | at least 7 | trim |
+| Drain efficiency after trim (%) | 23.8 | ss_hot, code 8 | at least 22 (stretch 35) | trim |
+| Frequency error after trim (MHz) | 2.95 | ss_cold, code 10 | at most 6 | trim |
+| Code 0, slowest (GHz) | 2.510 | ss_hot | own row, at least 2.460 | trim |
+| Code 31, fastest (GHz) | 2.372 | ff_hot | own row, at most 2.420 | trim |
+| Step beside the trimmed code (MHz) | 9.10 | ss_hot, codes 8 and 9 | own row, at most 10 | trim |
+| Drift, 25-40 ns against 130-150 ns (MHz) | 0.241 | ss_hot, code 8 | own row, at most 0.25 | trim |
+| Enabled DC power (mW) | 41.6 | tt | at most 60 at tt | trim |
+| Frequency at code 15, -40 and 85 C against 27 C (MHz) | 14.81 | tt (ss_hot 13.72, ff_hot 13.46) | own row, at most 15 | tempco |
+| Pushing at code 15, VDDC / VDDB (MHz/mV) | +0.245 / -0.041 | tt; VDDC not met | own rows, at most 0.05 | pushing |
+| Start-up, enable to 1 dB (ns) | 5.93 | ff_hot_lv, code 31 | at most 25 | startup |
+| Thin-oxide stress (V) | 1.887 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | at most 1.95 | stress |
+| Thick-oxide stress (V) | 2.942 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | at most 5.5 | stress |
 | Power-down current (uA) | 3.04 | ff_hot | at most 5 at ff_hot | powerdown |
-| Delivered share, core off, worst code (%) | 49.0 | ss_hot | own row, at least 43 | bank |
+| Delivered share, core off, worst code (%) | 48.0 | ss_hot | own row, at least 43 | bank |
 | Rail loop phase margin, divider on / off (deg) | 60.6 / 54.3 | ff_hot | own rows, at least 45 | rail_loop |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | -120.4 | ff_hot_lv | stretch, at most -112 | pnoise |
-| Model against transistors, output power (dB) | 0.107 | tt, code 15, 1.20 V | at most 0.7 | model |
+| Model against transistors, output power (dB) | 0.096 | tt, code 15, 1.20 V | at most 0.7 | model |
 | Failures of the logic benches | 0 | RTL, gates, cells and the model | 0 | logic |
 | Routing violations; setup and hold slack (ns) | 0; 0.00 and 0.27 | slow and fast Liberty, 5 % derate | 0; at least 0 | flow |
 
-A part trimmed once at 27 C (`make tempco` on f53b219) moves +10.1 and -15.4 MHz at -40 and
-85 C at tt (code 19), +7.5 and -10.7 MHz at ss_hot (code 12), and +15.3 and -18.3 MHz at
-ff_hot (code 30), so it stays between 2.4222 and 2.4558 GHz. The per-corner figures, the plots
-and the runs behind every other figure are in the datasheet. Outside the locked corners, code 31
-misses 2.417 GHz at three cold crossings, the drift row is missed at three crossings and in one
-of four finished mismatch samples at ss_hot, and VDDC pushing is 0.25 MHz/mV. These stand in
-`signoff/pending` with their figures, and the attempts are in doc/design_notes.rst.
+The bank's plates grew from 3.3 to 3.5 um and the centring devices from 1 to 4 um in 39866fc, so
+that code 31 reaches 2.417 GHz at the cold fast crossings with the MIM corner low (2.4105 GHz at
+ff, -40 C, 1.26 and 1.98 V on the drawn core, a scratch burst). `make crossings`, `make
+mismatch` and `make tempco` were last run on the bank before it (f53b219 and 21d37ec), where a
+part trimmed once at 27 C stayed between 2.4222 and 2.4558 GHz at tt, ss_hot and ff_hot from -40
+to 85 C. Those runs, VDDC pushing (0.245 MHz/mV) and the drift at three crossings and one
+mismatch sample stand in `signoff/pending` with their figures, and the attempts are in
+doc/design_notes.rst.
 
 ## Pins
 

@@ -89,32 +89,32 @@ extraction and every other block as a schematic netlist. The runs are listed aft
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| Carrier frequency after trim, error | 3.28 MHz | at most 6 MHz | ss_hot, code 10 | extracted | CI 6827749 |
-| Output power into 50 ohms after trim | 8.79 dBm | at least 7 dBm | ss_hot, code 10 | extracted | CI 6827749 |
-| Drain efficiency after trim | 23.8 % | at least 22 % (stretch 35 %) | ss_hot, code 10 | extracted | CI 6827749 |
-| Enabled DC power | 41.5 mW | at most 60 mW at tt | tt | extracted | CI 6827749 |
-| Start-up, EN to envelope within 1 dB | 5.60 ns | at most 25 ns | ff_hot_lv, code 31 | extracted | CI 6827749 |
-| Thin-oxide stress at VDDC 1.26 V | 1.895 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 6827749 |
-| Thick-oxide stress at VDDC 1.26 V | 2.954 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 6827749 |
-| Power-down current | 3.04 uA | at most 5 uA at ff_hot | ff_hot | extracted | CI 6827749 |
+| Carrier frequency after trim, error | 2.95 MHz | at most 6 MHz | ss_cold, code 10 | extracted | CI 39866fc |
+| Output power into 50 ohms after trim | 8.78 dBm | at least 7 dBm | ss_hot, code 8 | extracted | CI 39866fc |
+| Drain efficiency after trim | 23.8 % | at least 22 % (stretch 35 %) | ss_hot, code 8 | extracted | CI 39866fc |
+| Enabled DC power | 41.6 mW | at most 60 mW at tt | tt | extracted | CI 39866fc |
+| Start-up, EN to envelope within 1 dB | 5.93 ns | at most 25 ns | ff_hot_lv, code 31 | extracted | CI 39866fc |
+| Thin-oxide stress at VDDC 1.26 V | 1.887 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 39866fc |
+| Thick-oxide stress at VDDC 1.26 V | 2.942 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 39866fc |
+| Power-down current | 3.04 uA | at most 5 uA at ff_hot | ff_hot | extracted | CI 39866fc |
 | Standby current, EN and PD low | 1.36 mA at tt (70.6 uA VDDC, 1.29 mA VDDB); 1.08 mA ss_cold, 1.14 mA ss_hot, 1.77 mA ff_hot, 1.53 mA ff_hot_lv | none | every locked corner | extracted | run C |
-| Code 0, slowest part | 2.524 GHz | own row, at least 2.460 GHz | ss_hot | extracted | CI 6827749 |
-| Code 31, fastest part | 2.416 GHz | own row, at most 2.420 GHz | ff_hot | extracted | CI 6827749 |
-| Trim step beside the trimmed code | 8.14 MHz | own row, at most 10 MHz | ss_hot, codes 10 and 11 | extracted | CI 6827749 |
-| Drift over a 150 ns packet (25-40 ns against 130-150 ns) | 0.239 MHz | own row, at most 0.25 MHz | ss_hot, code 10 | extracted | CI 6827749 |
-| Frequency at code 15, -40 and 85 C against 27 C | 13.84 MHz (+8.49 and -13.84 MHz, -72 ppm/C) | own row, at most 15 MHz | tt (ss_hot 12.24, ff_hot 12.77) | extracted | CI 6827749 |
+| Code 0, slowest part | 2.510 GHz | own row, at least 2.460 GHz | ss_hot | extracted | CI 39866fc |
+| Code 31, fastest part | 2.372 GHz | own row, at most 2.420 GHz | ff_hot | extracted | CI 39866fc |
+| Trim step beside the trimmed code | 9.10 MHz | own row, at most 10 MHz | ss_hot, codes 8 and 9 | extracted | CI 39866fc |
+| Drift over a 150 ns packet (25-40 ns against 130-150 ns) | 0.241 MHz | own row, at most 0.25 MHz | ss_hot, code 8 | extracted | CI 39866fc |
+| Frequency at code 15, -40 and 85 C against 27 C | 14.81 MHz (-80 ppm/C) | own row, at most 15 MHz | tt (ss_hot 13.72, ff_hot 13.46) | extracted | CI 39866fc |
 | Frequency after one trim at 27 C, -40 and 85 C against 27 C | 18.3 MHz (+15.3 and -18.3 MHz) | design target 15 MHz, not met at ff_hot | ff_hot, code 30 | extracted | run J |
-| Pushing on VDDC at code 15 | 0.250 MHz/mV | own row, at most 0.05 MHz/mV, not met | tt | extracted | CI 6827749 |
-| Pushing on VDDB at code 15 | -0.038 MHz/mV | own row, at most 0.05 MHz/mV | tt | extracted | CI 6827749 |
-| Share of the drain power delivered to 50 ohms, core off, worst code | 49.0 % | own row, at least 43 % | ss_hot | extracted | CI 6827749 |
-| FSK deviation, VTUNE 0.3 V and 1.5 V | +2.70 MHz and -5.38 MHz at the weakest corners (ss_cold and ff_hot) | design target at least 1 MHz each way | every locked corner, code 0 | extracted | CI 6827749 (burst bench) |
-| Repeat burst, code 0 again 20 ns after code 31 | -1.94 MHz | within 2 MHz | ss_hot | extracted | CI 6827749 |
-| Rail loop phase margin, divider on and off | 60.6 and 54.3 deg | own rows, at least 45 deg | ff_hot | extracted | CI 6827749 |
+| Pushing on VDDC at code 15 | 0.245 MHz/mV | own row, at most 0.05 MHz/mV, not met | tt | extracted | CI 39866fc |
+| Pushing on VDDB at code 15 | -0.041 MHz/mV | own row, at most 0.05 MHz/mV | tt | extracted | CI 39866fc |
+| Share of the drain power delivered to 50 ohms, core off, worst code | 48.0 % | own row, at least 43 % | ss_hot | extracted | CI 39866fc |
+| FSK deviation, VTUNE 0.3 V and 1.5 V | at least +4.27 MHz (ss_cold) and -5.26 MHz (ff_hot) | design target at least 1 MHz each way | every locked corner, code 0 | extracted | CI 39866fc |
+| Repeat burst, code 0 again 20 ns after code 31 | +1.85 MHz | within 2 MHz | ss_cold | extracted | CI 39866fc |
+| Rail loop phase margin, divider on and off | 60.6 and 54.3 deg | own rows, at least 45 deg | ff_hot | extracted | CI 39866fc |
 | Reference start after PD falls | 5.7 ns, IREF 11.3 uA, before the bias change | starts | ss_cold | schematic | run D |
-| Phase noise at 1 MHz, Leeson estimate | -120.4 dBc/Hz | stretch, at most -112 dBc/Hz | ff_hot_lv | extracted | CI 6827749 |
+| Phase noise at 1 MHz, Leeson estimate | -120.4 dBc/Hz | stretch, at most -112 dBc/Hz | ff_hot_lv | extracted | CI 39866fc |
 | Trim yield, parts within 6 MHz | 100 % of 1000, worst 3.15 MHz | at most 6 MHz | five corners with bank mismatch | model | run H |
-| Model against transistors, output power | 0.107 dB | at most 0.7 dB | tt, code 15, 1.20 V | model and extracted | CI 6827749 |
-| Drawn core area (nipox_osc) | 60,460 um2 | none | | layout | CI 6827749 |
+| Model against transistors, output power | 0.096 dB | at most 0.7 dB | tt, code 15, 1.20 V | model and extracted | CI 39866fc |
+| Drawn core area (nipox_osc) | 60,547 um2 | none | | layout | CI 39866fc |
 
 The phase-noise figure is an estimate from `.noise` of the core linearised at its operating
 point and a Leeson fit on the loaded Q of the tank, taken at code 0 because the kit gives an
@@ -122,7 +122,8 @@ on-state thick bank switch negative thermal noise.
 
 | Run | Command | Made on |
 |---|---|---|
-| CI 6827749 | `.ci/run` on a clean clone (`signoff run signoff/nipox.toml` and `signoff/nipox_osc.toml`) | commit 6827749 |
+| CI 39866fc | `.ci/run` on a clean clone (`signoff run signoff/nipox.toml` and `signoff/nipox_osc.toml`), 2390 s | commit 39866fc |
+| CI 6827749 | `.ci/run` on a clean clone (`signoff run signoff/nipox.toml` and `signoff/nipox_osc.toml`) | commit 6827749, the bank before 39866fc |
 | A | `signoff sim signoff/nipox.toml flow` | commit c8241d4 |
 | B | `signoff sim signoff/nipox.toml logic` | commit c8241d4 |
 | C | `make standby` | commit ae8b153 |
@@ -139,18 +140,18 @@ Runs A to G were made before the bias change of f53b219 and are kept where no ne
 
 ## Per corner
 
-Trim and start-up benches on the extracted core, CI run on 6827749:
+Trim and start-up benches on the extracted core, CI run on 39866fc:
 
 | Corner | Code | Error (MHz) | Power (dBm) | Efficiency (%) | Code 0 / 31 (GHz) | Step (MHz) | Drift (MHz) | Start-up, code 0 / 31 (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 19 | 1.83 | 10.63 | 29.5 | 2.572 / 2.361 | 6.68 | 0.157 | 2.80 / 3.13 |
-| ss_cold | 13 | 2.06 | 10.63 | 32.5 | 2.535 / 2.308 | 7.36 | 0.053 | 4.75 / 4.98 |
-| ss_hot | 10 | 3.28 | 8.79 | 23.8 | 2.524 / 2.260 | 8.14 | 0.239 | 4.07 / 5.06 |
-| ff_hot | 27 | 0.52 | 10.60 | 26.5 | 2.606 / 2.416 | 6.08 | 0.059 | 3.25 / 3.82 |
-| ff_hot_lv | 24 | 2.94 | 9.35 | 24.9 | 2.585 / 2.400 | 6.00 | 0.219 | 4.42 / 5.60 |
+| tt | 15 | 0.05 | 10.63 | 29.4 | 2.557 / 2.316 | 7.59 | 0.157 | 2.82 / 3.18 |
+| ss_cold | 10 | 2.95 | 10.63 | 32.4 | 2.521 / 2.265 | 8.25 | 0.052 | 4.76 / 5.02 |
+| ss_hot | 8 | 2.52 | 8.78 | 23.8 | 2.510 / 2.205 | 9.10 | 0.241 | 4.10 / 5.27 |
+| ff_hot | 21 | 2.39 | 10.59 | 26.4 | 2.590 / 2.372 | 7.02 | 0.058 | 3.28 / 3.96 |
+| ff_hot_lv | 19 | 1.07 | 9.34 | 24.8 | 2.570 / 2.357 | 6.85 | 0.219 | 4.49 / 5.93 |
 
-The fast corners trim near the top of the bank, because the rail that falls with temperature
-also sits lower at ff (design notes, "Crossings and mismatch after the temperature cure").
+The plots below, the model table and the trim yield were made on the bank before 39866fc
+(3.3 um plates), whose per-corner figures are in the CI run on 6827749.
 
 ![Start-up envelope](startup.png)
 
