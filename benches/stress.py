@@ -1,9 +1,8 @@
 """Peak oxide stress on every MOS of the macro through a burst, a tuning sweep and power-down."""
 
-import json
+import argparse
 import os
 import sys
-from pathlib import Path
 
 from nipox import netlist, sim, wave
 
@@ -11,9 +10,20 @@ TOP_PORTS = "vddc vddb 0 en pd trim0 trim1 trim2 trim3 trim4 vtune rfp rfn vpk".
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate nipox_osc from its schematic with its estimated wire loads")
+    args = parser.parse_args()
     run = sim.environment()
     vdd, vddb = run["vdd"], run["vddb"]
     code = int(float(os.environ["SIGNOFF_CODE"]))
+
+    if args.schematic:
+        circuits = sim.ROOT / "circuits"
+        wired = netlist.with_schematic(run["netlist"].read_text(), (circuits / "nipox_osc.spice").read_text(),
+                                       (circuits / "nipox_osc_wires.spice").read_text(), "nipox_osc")
+        run = dict(run, netlist=run["folder"] / "schematic.spice")
+        run["netlist"].write_text(wired)
 
     text = run["netlist"].read_text() + "\n" + (sim.ROOT / "circuits" / "nipox.spice").read_text()
     devices = netlist.devices(netlist.read_subcircuits(text), "nipox", "xdut", TOP_PORTS)
@@ -26,18 +36,13 @@ def main():
         trim=[(0, code)], vtune=[(0, 0.9), (15e-9, 0.9), (15.1e-9, 0.3), (19e-9, 0.3), (19.1e-9, 1.5), (23e-9, 1.5), (23.1e-9, 0.9)],
         stop=47e-9, step=2e-12, saves=[])
     folder = run["folder"]
+    (folder / "stress.sp").write_text(deck)
+    sim.run_ngspice(folder, "stress")
 
-    # the raw file holds every node, so the shared results are the worst cases read from it
-    def reduce():
-        voltages = netlist.node_voltages(netlist.read_raw(folder / "stress.raw"))
-        worst = wave.worst_stress(devices, voltages)
-        drain = max(voltages["xdut.dp"].max(), voltages["xdut.dn"].max())
-        (folder / "stress.worst").write_text(json.dumps({"worst": worst, "drain": float(drain)}))
-        (folder / "stress.raw").unlink()
-
-    sim.run_shared(folder, "stress", deck, kept=(".worst",), finish=reduce)
-    found = json.loads((folder / "stress.worst").read_text())
-    worst = found["worst"]
+    voltages = netlist.node_voltages(netlist.read_raw(folder / "stress.raw"))
+    worst = wave.worst_stress(devices, voltages)
+    drain = max(voltages["xdut.dp"].max(), voltages["xdut.dn"].max())
+    (folder / "stress.raw").unlink()
     for group in ("thin", "thick"):
         if group not in worst:
             raise netlist.NetlistError(f"the macro has no {group}-oxide device")
@@ -47,7 +52,7 @@ def main():
     print(f"devices: {counts['thin']} thin, {counts['thick']} thick")
     print(f"thin_max_v = {worst['thin'][0]:.4f}")
     print(f"thick_max_v = {worst['thick'][0]:.4f}")
-    print(f"drain_peak_v = {found['drain']:.4f}")
+    print(f"drain_peak_v = {drain:.4f}")
     return 0
 
 

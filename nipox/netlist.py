@@ -47,6 +47,55 @@ def read_subcircuits(text):
     return found
 
 
+def _blocks(text):
+    """Line spans (name, first, last) of every .subckt in text."""
+    spans, inside = [], None
+    lines = text.split("\n")
+    for number, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            if inside:
+                raise NetlistError(f".subckt {inside[0]} has no .ends")
+            inside = (words[1], number)
+        elif words[:1] == [".ends"] and inside:
+            spans.append((*inside, number))
+            inside = None
+    if inside:
+        raise NetlistError(f".subckt {inside[0]} has no .ends")
+    return lines, spans
+
+
+def with_schematic(text, schematic, wires, cell):
+    """text with cell, and whatever it uses, taken from its schematic and given its wire loads.
+
+    wires holds one .subckt, whose ports are nets of cell; an instance of it goes into the
+    schematic's cell. Subcircuits that the schematic defines are dropped from text.
+    """
+    schematic_lines, schematic_spans = _blocks(schematic)
+    names = {name for name, _, _ in schematic_spans}
+    if cell not in names:
+        raise NetlistError(f"the schematic has no .subckt {cell}")
+    _, wire_spans = _blocks(wires)
+    if len(wire_spans) != 1:
+        raise NetlistError(f"the wire loads hold {len(wire_spans)} subcircuits, not one")
+    wire_cell = wires.split("\n")[wire_spans[0][1]].split()
+    lines, spans = _blocks(text)
+    if cell not in {name for name, _, _ in spans}:
+        raise NetlistError(f"the netlist has no .subckt {cell}")
+    dropped = {number for name, first, last in spans if name in names for number in range(first, last + 1)}
+    kept = [line for number, line in enumerate(lines) if number not in dropped]
+
+    _, first, last = next(span for span in schematic_spans if span[0] == cell)
+    ports, elements = read_subcircuits("\n".join(schematic_lines[first:last + 1]))[cell]
+    nets = set(ports) | {node for _, nodes, _ in elements for node in nodes}
+    unknown = [net for net in wire_cell[2:] if net.lower() not in nets]
+    if unknown:
+        raise NetlistError(f"{wire_cell[1]} names nets that {cell} lacks: {' '.join(unknown)}")
+    instance = "xwires " + " ".join(wire_cell[2:]) + " " + wire_cell[1]
+    wired = schematic_lines[:last] + [instance] + schematic_lines[last:]
+    return "\n".join(kept + wired) + "\n" + wires
+
+
 def oxide(model):
     if THICK.match(model):
         return "thick"

@@ -50,6 +50,59 @@ def test_unterminated_subcircuit_fails():
         netlist.read_subcircuits(".subckt lone a b\nr1 a b 1k\n")
 
 
+SCHEMATIC = """* core
+.subckt unit a b
+xc a b sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends unit
+.subckt core VSS DP DN
+x1 DP DN unit
+xm1 DP g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends core
+"""
+
+CELLS = """* the cells
+.subckt core VSS DP DN
+Xm0 DP g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 DP VSS 1f
+.ends core
+.subckt unit a b
+.ends unit
+.subckt other x y
+r1 x y 1k
+.ends other
+"""
+
+WIRES = """* wire loads
+.subckt core_wires VSS DP g
+cw0 VSS DP 100f
+cw1 DP g 5f
+.ends core_wires
+"""
+
+
+def test_schematic_takes_the_place_of_the_extraction():
+    text = netlist.with_schematic(CELLS, SCHEMATIC, WIRES, "core")
+    found = netlist.read_subcircuits(text)
+    assert sorted(found) == ["core", "core_wires", "other", "unit"]
+    assert [element[0] for element in found["core"][1]] == ["x1", "xm1", "xwires"]
+    assert found["core"][1][2] == ("xwires", ["vss", "dp", "g"], "core_wires")
+    assert found["unit"][1] == [("xc", ["a", "b"], "sky130_fd_pr__cap_mim_m3_1")]
+    assert "C0 DP VSS 1f" not in text
+    assert text.count(".subckt unit") == 1
+
+
+@pytest.mark.parametrize("cells, schematic, wires", [
+    (CELLS, SCHEMATIC, WIRES.replace("DP g", "DP gate")),
+    (CELLS, SCHEMATIC.replace("core", "shell"), WIRES),
+    (CELLS.replace("core", "shell"), SCHEMATIC, WIRES),
+    (CELLS, SCHEMATIC, WIRES + WIRES.replace("core_wires", "more_wires")),
+    (CELLS, SCHEMATIC.replace(".ends core\n", ""), WIRES),
+])
+def test_mismatched_views_fail(cells, schematic, wires):
+    with pytest.raises(netlist.NetlistError):
+        netlist.with_schematic(cells, schematic, wires, "core")
+
+
 def test_read_raw_of_a_real_run(tmp_path):
     (tmp_path / "rc.sp").write_text("rc step\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 5n\n"
                                     ".control\nset num_threads=1\nrun\nwrite rc.raw\n.endc\n.end\n")
