@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 # abc in yosys can hang under a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all setup rtl layout extract cases demo test pytest signoff pending settle pushing tempco crossings mismatch clean
+.PHONY: all setup rtl layout extract wires cases demo test pytest signoff pending settle pushing tempco crossings mismatch clean
 
 all: rtl model
 
@@ -31,11 +31,16 @@ build/gds/nipox_osc.gds: layout/nipox_osc.py
 
 extract: build/pex/nipox_osc.spice
 
-build/pex/nipox_osc.spice: build/gds/nipox_osc.gds layout/merge_fingers.py layout/drain_balance.py circuits/nipox_osc.spice
+build/pex/nipox_osc.spice: build/gds/nipox_osc.gds layout/merge_fingers.py layout/drain_balance.py layout/wire_loads.py circuits/nipox_osc.spice
 	mkdir -p $(@D)
 	signoff extract signoff/nipox_osc.toml nipox_osc
 	$(PYTHON) layout/drain_balance.py build/extracted/nipox_osc.spice
+	$(PYTHON) layout/wire_loads.py build/extracted/nipox_osc.spice circuits/nipox_osc.spice build/pex/nipox_osc_wires.spice
 	$(PYTHON) layout/merge_fingers.py build/extracted/nipox_osc.spice $@
+
+# the schematic's wire loads follow the drawn core; the sign-off run compares the two
+wires: extract
+	cp build/pex/nipox_osc_wires.spice circuits/nipox_osc_wires.spice
 
 doc/nipox_osc.png: build/gds/nipox_osc.gds layout/picture.py
 	$${PYTHON_EXE:-python3} layout/picture.py $< $@
