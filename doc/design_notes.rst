@@ -1483,10 +1483,7 @@ changing what is judged:
 
 - The start-up bench is a command bench that runs the tester's burst at code 0 or 31. That deck
   is the one the trim bench runs at its end codes, so identical decks share one run through
-  build/shared_runs, found by a digest of the deck with the project's includes expanded. The
-  signoff settings that no expression reads are left out of the digest, so the stress runs at
-  ff_hot_lv (the same process, temperature and supplies at these points) share those of
-  ff_hot.
+  build/shared_runs, found by a digest of the deck with the project's includes expanded.
 - The trim bench runs code 0 and code 31 together, then the interpolated code as its 150 ns
   packet beside both neighbours. The first 60 ns of a packet are the burst's simulation, so the
   same figures are read from it.
@@ -1579,3 +1576,59 @@ capacitors in accumulation measure 28.0 to 28.5 fF at every corner, and used as 
 plates on the schematic (not drawn) they moved code 31 at ff_cold_hv 117 MHz down and left
 ss_hot within 12 MHz. Their well sits on the switch node, and the kit does not model its
 junction to the substrate, so they were not used.
+
+Thin oxide on the schematic core
+--------------------------------
+
+The specification holds thin oxide to 1.95 V on the schematic as well as on the extraction,
+but the stress bench ran only on the extracted core. Run with nipox_osc from its schematic
+(the bench stress_schematic, ``signoff sim signoff/nipox.toml stress_schematic --corner ss_cold
+--at vdd=1.26 --at vddb=1.98 --at code=0`` on bb567c6, where the schematic had no wire loads),
+the switches M1 reached 2.0703 V from gate to source at ss_cold, code 0, VDDC 1.26 V and VDDB
+1.98 V, against 1.887 V on the extraction. Thick oxide read 3.1509 V.
+
+The cause was the missing wiring. Once the core was drawn, its schematic lost its estimated
+wire loads, and the drawn drain wiring became part of the tank. The schematic therefore ran
+near 3.0 GHz at code 0 instead of about 2.5 GHz, and the M1 gates, fed from the opposite drain
+through the 1.2 pF feedback capacitors, swung further.
+
+The schematic is now simulated with the wiring of the drawn core. ``layout/wire_loads.py``
+reads the extraction and writes circuits/nipox_osc_wires.spice, one subcircuit of the
+capacitance between the schematic's nets. Couplings under 2 fF go to VSS at both ends, and the
+pieces on the bank units' inner plates (about 44 fF on each drain) are left out, which errs
+toward a faster tank and a larger swing. ``make wires`` refreshes the file, and the sign-off
+run fails when it differs from the one written from the current layout. The schematic core
+itself is unchanged, so the layout, its DRC and LVS, and every extracted figure stand.
+
+With the wire loads, at VDDC 1.26 V, VDDB 1.62 and 1.98 V and codes 0 and 31
+(``signoff sim signoff/nipox.toml stress_schematic -j 8`` on a844f64),
+the worst figure at each locked corner is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thin oxide (V)
+     - Where
+     - Thick oxide (V)
+   * - tt
+     - 1.7150
+     - code 0, VDDB 1.98 V
+     - 2.8337
+   * - ss_cold
+     - 1.9097
+     - code 0, VDDB 1.98 V
+     - 2.9786
+   * - ss_hot
+     - 1.6575
+     - code 0, VDDB 1.98 V
+     - 2.6561
+   * - ff_hot and ff_hot_lv
+     - 1.6274
+     - code 31, VDDB 1.98 V
+     - 2.7115
+
+The schematic reads 23 mV above the extraction's 1.887 V at ss_cold (CI run on 39866fc). The same runs at the crossings
+at 1.26 V (a scratch configuration of ``benches/crossings.toml`` with both stress benches) held
+on both views: 1.8305 and 1.8111 V at ss, -40 C with res and cap low, 1.7749 and 1.7587 V at
+ff, -40 C, and 1.5973 and 1.5969 V at ff, 85 C with res and cap high, schematic first.

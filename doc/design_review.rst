@@ -371,3 +371,22 @@ Review of the third revision
      - Pushing at a fixed code has own rows at tt. VDDB is met. VDDC is listed with three
        attempts (design notes, "Pushing on VDDC").
      - own rows ``pushing_vddc`` and ``pushing_vddb``
+
+Cases found on the fourth landing
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Schematic core without wire loads: thin oxide 2.07 V at ss_cold, code 0, 1.26 and
+       1.98 V.
+     - medium
+     - Schematic simulated with the drawn core's wiring: 1.910 V.
+     - own rows ``stress_thin_schematic`` and ``stress_thick_schematic``

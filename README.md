@@ -30,10 +30,11 @@ source and run, with the plots of the main curves.
 nipox_osc is drawn by layout/nipox_osc.py (60,547 um2, DRC clean in KLayout and Magic, LVS
 matched, drains within 0.11 % of each other, `signoff run signoff/nipox_osc.toml`). Every figure
 below is from the whole macro with nipox_osc simulated from its extraction, all other blocks as
-schematic netlists. The sign-off tool labels such rows "on the schematic" because the other
-blocks are not drawn. Unless a row names another run, the figures come from `signoff run
-signoff/nipox.toml` in `.ci/run` on a clean clone of commit 39866fc, and the Bench column names
-the bench of each. Each can be made alone with `signoff sim signoff/nipox.toml BENCH --corner
+schematic netlists, except the schematic stress rows. There nipox_osc is its schematic with the
+wire loads that `make wires` writes from the extraction into circuits/nipox_osc_wires.spice.
+The sign-off tool labels such rows "on the schematic" because the other blocks are not drawn.
+Unless a row names another run, the figures come from `signoff run signoff/nipox.toml` in
+`.ci/run` on a clean clone of commit 39866fc, and the Bench column names the bench of each. Each can be made alone with `signoff sim signoff/nipox.toml BENCH --corner
 CORNER`.
 
 | Figure | Worst, extracted core | Where | Limit | Bench |
@@ -51,6 +52,7 @@ CORNER`.
 | Start-up, enable to 1 dB (ns) | 5.93 | ff_hot_lv, code 31 | at most 25 | startup |
 | Thin-oxide stress (V) | 1.887 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | at most 1.95 | stress |
 | Thick-oxide stress (V) | 2.942 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V | at most 5.5 | stress |
+| Thin / thick-oxide stress, schematic core (V) | 1.910 / 2.979 | ss_cold, code 0, VDDC 1.26 V, VDDB 1.98 V; `signoff sim` on a844f64 | own rows, at most 1.95 / 5.5 | stress_schematic |
 | Power-down current (uA) | 3.04 | ff_hot | at most 5 at ff_hot | powerdown |
 | Delivered share, core off, worst code (%) | 48.0 | ss_hot | own row, at least 43 | bank |
 | Rail loop phase margin, divider on / off (deg) | 60.6 / 54.3 | ff_hot | own rows, at least 45 | rail_loop |

@@ -23,9 +23,10 @@ gives the tester the output amplitude on VPK.
                  VTUNE -->+----------------------------------+
 ```
 
-The oscillator core and bank (nipox_osc) are drawn and extracted. The coils are lumped with a Q
-of 10 and sit outside the drawn core, and the reference, bias, detector and logic blocks are
-schematic netlists.
+The oscillator core and bank (nipox_osc) are drawn and extracted, and its schematic is simulated
+with the wire loads written from that extraction. The coils are lumped with a Q of 10 and sit
+outside the drawn core, and the reference, bias, detector and logic blocks are schematic
+netlists.
 
 ## Pins
 
@@ -85,7 +86,9 @@ Figures are worst over the locked corners unless a corner is named. The corners 
 1.20 V, VDDB 1.80 V, 27 C), ss_cold (1.14 V, 1.62 V, -40 C), ss_hot (1.14 V, 1.62 V, 85 C),
 ff_hot (1.26 V, 1.98 V, 85 C) and ff_hot_lv (1.14 V, 1.62 V, 85 C), with high resistance and
 capacitance at ss and low at ff. Extracted means the whole macro with nipox_osc from its
-extraction and every other block as a schematic netlist. The runs are listed after the table.
+extraction and every other block as a schematic netlist. Schematic with wire loads means the
+same with nipox_osc from its schematic and the capacitance of its drawn wiring. The runs are
+listed after the table.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -96,6 +99,8 @@ extraction and every other block as a schematic netlist. The runs are listed aft
 | Start-up, EN to envelope within 1 dB | 5.93 ns | at most 25 ns | ff_hot_lv, code 31 | extracted | CI 39866fc |
 | Thin-oxide stress at VDDC 1.26 V | 1.887 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 39866fc |
 | Thick-oxide stress at VDDC 1.26 V | 2.942 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | extracted | CI 39866fc |
+| Thin-oxide stress at VDDC 1.26 V | 1.910 V | at most 1.95 V | ss_cold, code 0, VDDB 1.98 V | schematic with wire loads | L |
+| Thick-oxide stress at VDDC 1.26 V | 2.979 V | at most 5.5 V | ss_cold, code 0, VDDB 1.98 V | schematic with wire loads | L |
 | Power-down current | 3.04 uA | at most 5 uA at ff_hot | ff_hot | extracted | CI 39866fc |
 | Standby current, EN and PD low | 1.36 mA at tt (70.6 uA VDDC, 1.29 mA VDDB); 1.08 mA ss_cold, 1.14 mA ss_hot, 1.77 mA ff_hot, 1.53 mA ff_hot_lv | none | every locked corner | extracted | run C |
 | Code 0, slowest part | 2.510 GHz | own row, at least 2.460 GHz | ss_hot | extracted | CI 39866fc |
@@ -135,6 +140,7 @@ on-state thick bank switch negative thermal noise.
 | I | doc/plots.py on the run folders of the CI run on 6827749 (trim at every locked corner, start-up at code 31 at tt and ss_cold, model at tt) and of run K (model at the other corners) | commit 824f765 |
 | J | `make tempco` (trim at 27 C, then the chosen code at -40 and 85 C, at tt, ss_hot and ff_hot) | commit f53b219 |
 | K | `signoff sim signoff/nipox.toml model --corner ss_cold,ss_hot,ff_hot,ff_hot_lv` | commit f53b219 |
+| L | `signoff sim signoff/nipox.toml stress_schematic -j 8` (VDDC 1.26 V, VDDB 1.62 and 1.98 V, codes 0 and 31, every locked corner) | commit a844f64 |
 
 Runs A to G were made before the bias change of f53b219 and are kept where no newer run exists. The circuits of f53b219 and 6827749 are the same.
 
