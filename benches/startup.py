@@ -1,8 +1,4 @@
-"""The tester's burst at the row's code, written as the start-up record that post_startup.py reads.
-
-The deck is the one that the trim bench runs at its end codes, so at a corner where trim has
-already run it, the record is shared rather than simulated again.
-"""
+"""The tester's burst at the row's code, written as the start-up record that post_startup.py reads."""
 
 import os
 import sys

@@ -1481,9 +1481,11 @@ burst (2020 s) and start-up (1745 s). About two thirds of each transient step is
 evaluation, so the time follows the simulated length. The benches were changed without
 changing what is judged:
 
-- The start-up bench is a command bench that runs the tester's burst at code 0 or 31. That deck
-  is the one the trim bench runs at its end codes, so identical decks share one run through
-  build/shared_runs, found by a digest of the deck with the project's includes expanded.
+- The start-up bench is a command bench that runs the tester's burst at code 0 or 31, the deck
+  that the trim bench runs at its end codes. For one landing identical decks shared one run
+  through a folder of earlier results. That reuse is gone, because a change to a file that a
+  deck loads by other means would have read old results, and each bench now simulates its own
+  decks in its own folder.
 - The trim bench runs code 0 and code 31 together, then the interpolated code as its 150 ns
   packet beside both neighbours. The first 60 ns of a packet are the burst's simulation, so the
   same figures are read from it.

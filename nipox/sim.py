@@ -1,13 +1,8 @@
 """Whole-macro transient runs for the command benches, through ngspice in batch mode."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
-import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,7 +15,6 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 
 # runs of one bench side by side; signoff counts each bench as one core
 JOBS = int(os.environ.get("NIPOX_JOBS", "3"))
-SHARED = ROOT / "build" / "shared_runs"
 
 
 class SimulationError(RuntimeError):
@@ -127,85 +121,10 @@ def together(calls):
     return [future.result() for future in futures]
 
 
-def _expanded(text, folder, seen=()):
-    """Deck lines in lower case with the project's and the run folder's includes put in place, and no comments."""
-    lines = []
-    for line in text.split("\n"):
-        line = re.sub(r"\s\$.*|;.*", "", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        found = re.match(r'\.include\s+"?([^"\s]+)"?$', line, re.I)
-        path = Path(folder, found[1]).resolve() if found else None
-        if path and path not in seen and (path.is_relative_to(ROOT) or path.is_relative_to(Path(folder).resolve())):
-            lines += _expanded(path.read_text(errors="replace"), path.parent, (*seen, path))
-        else:
-            lines.append(re.sub(r"^(wrdata|write)\s+\S+", r"\1 @", line.lower()))
-    return lines
-
-
-def _global_names(lines):
-    """Words in the expressions of the lines, less each subcircuit's own parameters."""
-    names, local = set(), set()
-    for line in lines:
-        if line.startswith(".subckt"):
-            local = set(re.findall(r"(\w+)\s*=", line))
-        elif line.startswith(".ends"):
-            local = set()
-        for expression in re.findall(r"\{[^}]*\}|'[^']*'", line):
-            names |= set(re.findall(r"[a-z_]\w*", expression)) - local
-    return names
-
-
-def deck_key(text, folder):
-    """A digest of what a deck simulates, the same for every bench and corner that runs it.
-
-    The header's .param lines for signoff's own settings (vdd, vddb, code) are left out where
-    no expression uses them, because the decks take those values as numbers.
-    """
-    lines = _expanded(text, folder)
-    settings = {name[len("SIGNOFF_"):].lower() for name in os.environ if name.startswith("SIGNOFF_")}
-    used = _global_names(lines)
-
-    def needed(line):
-        found = re.match(r"\.param\s+(\w+)\s*=", line)
-        return not (found and found[1] in settings and found[1] not in used)
-
-    return hashlib.sha256("\n".join(filter(needed, lines)).encode()).hexdigest()[:32]
-
-
-def run_shared(folder, name, text, kept=(".txt",), finish=None):
-    """Run a deck in folder, or copy the results of the same deck that another bench has run.
-
-    kept are the suffixes of the files that go into the shared folder besides the log, and
-    finish, if given, runs after ngspice and before they are taken. A failed run leaves
-    nothing behind, so the next bench runs it again and fails in its own right.
-    """
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    entry = SHARED / deck_key(text, folder)
-    suffixes = (".log", *kept)
-    with open(entry.with_suffix(".lock"), "w") as lock:
-        # one bench runs the deck while the others wait for its results
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_dir():
-            for suffix in suffixes:
-                shutil.copyfile(entry / f"run{suffix}", folder / f"{name}{suffix}")
-            print(f"{name}: same deck as {entry.relative_to(ROOT) if entry.is_relative_to(ROOT) else entry}, results copied",
-                  file=sys.stderr)
-            return
-        run_ngspice(folder, name)
-        if finish:
-            finish()
-        partial = Path(tempfile.mkdtemp(dir=SHARED))
-        for suffix in suffixes:
-            shutil.copyfile(folder / f"{name}{suffix}", partial / f"run{suffix}")
-        partial.rename(entry)
-
-
 def run_deck(folder, name, text, names):
-    """Run a deck in folder, or share an identical run, and return its wrdata table with the vectors given as names."""
-    run_shared(folder, name, text)
+    """Run a deck in folder and return its wrdata table with the vectors given as names."""
+    (Path(folder) / f"{name}.sp").write_text(text)
+    run_ngspice(folder, name)
     try:
         return wave.read_table(Path(folder) / f"{name}.txt", names)
     except wave.MeasureError as error:

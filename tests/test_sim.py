@@ -24,14 +24,6 @@ wrdata {name}.txt v(b)
 """
 
 
-@pytest.fixture
-def shared(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "SHARED", tmp_path / "shared")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_CODE", "0")
-    return tmp_path
-
-
 def folder_with_header(root, name, header):
     folder = root / name
     folder.mkdir()
@@ -39,56 +31,22 @@ def folder_with_header(root, name, header):
     return folder
 
 
-def test_key_ignores_comments_names_and_unused_settings(shared):
-    one = folder_with_header(shared, "one", "* tt\n.temp 27\n.param vdd=1.2\n")
-    other = folder_with_header(shared, "other", "* tt code=0\n.temp 27\n.param vdd=1.26\n.param code=0\n")
-    first = RC.format(corner="tt", header=one / "header.spice", name="code0")
-    second = RC.format(corner="ff_hot", header=other / "header.spice", name="startup")
-    assert sim.deck_key(first, one) == sim.deck_key(second, other)
+def test_identical_decks_each_simulate_in_their_own_folder(tmp_path):
+    tables = []
+    for name in ("first", "second"):
+        folder = folder_with_header(tmp_path, name, ".temp 27\n")
+        tables.append(sim.run_deck(folder, "step", RC.format(corner="tt", header=folder / "header.spice", name="step"), ["vb"]))
+        assert "No. of Data Rows" in (folder / "step.log").read_text()
+    # a 1 ns ramp into 1 ns of RC, read 4 ns after the ramp ends
+    assert tables[0]["vb"][-1] == pytest.approx(1 - (1 - math.exp(-1)) * math.exp(-4), abs=1e-3)
+    assert np.array_equal(tables[0]["vb"], tables[1]["vb"])
 
 
-def test_key_follows_temperature_used_settings_and_included_text(shared):
-    base = folder_with_header(shared, "base", ".temp 27\n.param vdd=1.2\n")
-    hot = folder_with_header(shared, "hot", ".temp 85\n.param vdd=1.2\n")
-    deck = RC.format(corner="tt", header=base / "header.spice", name="run")
-    assert sim.deck_key(deck, base) != sim.deck_key(RC.format(corner="tt", header=hot / "header.spice", name="run"), hot)
-
-    used = folder_with_header(shared, "used", ".temp 27\n.param vdd=1.26\n")
-    supplied = deck.replace("v1 a 0 pwl(0 0 1n 1)", "v1 a 0 pwl(0 0 1n {vdd})")
-    assert sim.deck_key(supplied, base) != sim.deck_key(supplied.replace(str(base), str(used)), used)
-
-    (base / "header.spice").write_text(".temp 27\n.param vdd=1.2\n.param mc_mm_switch=1\n")
-    assert sim.deck_key(deck, base) != sim.deck_key(RC.format(corner="tt", header=hot / "header.spice", name="run"), base)
-
-
-def test_subcircuit_parameters_are_its_own(shared):
-    folder = folder_with_header(shared, "run", ".param code=0\n")
-    local = ".subckt bits a params: code=0 vdd=1.2\nv1 a 0 {vdd*code}\n.ends bits\n"
-    deck = f'* bits\n.include "{folder / "header.spice"}"\n{local}x1 a bits code=3\n.end\n'
-    plain = folder_with_header(shared, "plain", "* no code\n")
-    assert sim.deck_key(deck, folder) == sim.deck_key(deck.replace(str(folder), str(plain)), plain)
-
-
-def test_shared_run_is_copied_once_made(shared):
-    first = folder_with_header(shared, "first", ".temp 27\n.param code=0\n")
-    second = folder_with_header(shared, "second", ".temp 27\n")
-    table = sim.run_deck(first, "code0", RC.format(corner="tt", header=first / "header.spice", name="code0"), ["vb"])
-    assert table["vb"][-1] == pytest.approx(1 - math.exp(-4), abs=0.02)
-    assert len(list(sim.SHARED.iterdir())) == 2
-
-    again = sim.run_deck(second, "startup", RC.format(corner="ss", header=second / "header.spice", name="startup"), ["vb"])
-    assert np.array_equal(table["vb"], again["vb"])
-    assert (second / "startup.sp").exists() and (second / "startup.log").exists()
-    assert len(list(sim.SHARED.iterdir())) == 2
-
-
-def test_failed_run_is_not_shared(shared):
-    folder = folder_with_header(shared, "bad", ".temp 27\n")
+def test_failed_run_raises(tmp_path):
+    folder = folder_with_header(tmp_path, "bad", ".temp 27\n")
     deck = RC.format(corner="tt", header=folder / "header.spice", name="bad").replace("r1 a b 1k", "m1 a b 0 0 absent w=1u l=1u")
-    for attempt in range(2):
-        with pytest.raises(sim.SimulationError):
-            sim.run_deck(folder, "bad", deck, ["vb"])
-    assert not [entry for entry in sim.SHARED.iterdir() if entry.is_dir()]
+    with pytest.raises(sim.SimulationError):
+        sim.run_deck(folder, "bad", deck, ["vb"])
 
 
 def test_together_keeps_order_and_waits_for_every_call():
