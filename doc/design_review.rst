@@ -390,3 +390,10 @@ Cases found on the fourth landing
      - medium
      - Schematic simulated with the drawn core's wiring: 1.910 V.
      - own rows ``stress_thin_schematic`` and ``stress_thick_schematic``
+   * - T2
+     - The datasheet gave a 2 ns TRIM setup from the flow, a stop time from the model, FSK
+       minima that follow the bench's windows, and no supply impedance.
+     - low
+     - 18 ns setup from transistor runs, extracted stop time, design target only, ideal
+       supplies stated.
+     - datasheet runs M and N, ``burst``

@@ -85,7 +85,8 @@ doc/design_notes.rst.
 | VPK | output | 0 to VDDC | peak-detector voltage for the tester |
 
 A burst needs a rising edge on EN after PD has fallen, so a part released from power-down with EN
-high stays quiet until EN falls and rises again. TRIM must be stable before EN rises.
+high stays quiet until EN falls and rises again. TRIM must be stable 18 ns before EN rises
+(datasheet, Timing).
 
 ## Running it
 

@@ -52,7 +52,9 @@ netlists.
 | 0 | 1 without a new edge | standby | on | off | follows TRIM |
 
 A burst starts on a rising edge of EN while PD is low. The code latch closes on that edge, so
-the bank holds the code that TRIM carried then and cannot move during the burst. The burst ends
+TRIM cannot move the bank during the burst. The bank follows the latch through level shifters,
+so TRIM must be stable for the setup time in the timing table for the bank to have settled
+when the burst starts. The burst ends
 when EN falls or PD rises. A part whose PD is released with EN already high stays quiet until
 EN has been low and rises again, so it never transmits at an unsettled code. VTUNE moves the
 frequency during a burst for FSK. In standby the reference and the switch gate bias keep
@@ -66,26 +68,39 @@ that is out of range or whose VPK shows no burst. The code is then held on TRIM 
 
 | Parameter | Value | Note |
 |---|---|---|
-| TRIM setup before EN rises | 2 ns minimum | the flow's constraint, met with 2.11 ns to spare at the fast corner (flow run A) |
+| TRIM setup before EN rises | 18 ns minimum | the bank gates follow the code latch through the level shifters, so the carrier takes the new code from the enable edge only with this setup, on transistors at ss, -40 C, 1.14 V (run N) |
 | TRIM hold after EN rises | 2 ns minimum | the code latch closes when core_on rises, 1.73 ns after EN on transistors at ss, -40 C, 1.14 V (run G) |
 | PD released before EN rises | 1 us minimum | the reference starts within 5.7 ns (ss_cold, run D, before the bias change of f53b219), and the 16.6 pF VCAS hold plate refills through 50 kohm, a time constant of about 830 ns; the wake time from PD has not been measured yet |
 | EN rising to envelope within 1 dB | 5.60 ns maximum | ff_hot_lv, code 31, extracted core (CI run on 6827749), limit 25 ns |
 | EN rising to core_on | 1.55 ns in the flow at 1.28 V, 1.73 ns on transistors at 1.14 V | slow Liberty, 5 % derate (flow run A), and ss, -40 C (run G); the constraint is 2 ns |
-| EN falling to oscillation stopped | 0.99 ns | the model in the logic bench (run B), to 5 % of the amplitude |
+| EN falling or PD rising to oscillation stopped | 6.48 ns maximum | ss_cold; 2.57 ns at tt, 3.13 ns at ss_hot, 1.93 ns at ff_hot and 2.13 ns at ff_hot_lv. The longest of two EN falls and one PD rise in the burst bench, from the pin's 50 % crossing to the last half-cycle above 10 % of the burst's amplitude, extracted core (run M) |
 | PD rising to core_on and ref_on falling | 2.52 ns and 0.55 ns | slow Liberty, against the flow's 5 ns constraint (report_checks on the routed database of flow run A) |
 
 The flow times the logic at the kit's slow Liberty for 1.28 V, the nearest to the lowest core
-supply of 1.14 V. The gap is covered on transistors, where the macro benches simulate every
-logic cell from the kit's cell netlists at 1.14 V (ss_cold, ss_hot and ff_hot_lv). There EN to
-core_on into the 0.15 pF of the footer taper takes 1.73 ns at ss and -40 C (run G), against
-1.55 ns in the slow Liberty, and the start-up figure of 5.43 ns at ss_cold includes it.
+supply of 1.14 V, and holds TRIM to a 2 ns setup there. That constraint covers the code latch
+alone at 1.28 V. The macro benches simulate every logic cell from the kit's cell netlists at
+1.14 V (ss_cold, ss_hot and ff_hot_lv), which shows the logic's function and its EN to core_on
+delay at that supply. There EN to core_on into the 0.15 pF of the footer taper takes 1.73 ns at
+ss and -40 C (run G), against 1.55 ns in the slow Liberty, and the start-up figures at ss_cold
+(4.76 and 5.02 ns at codes 0 and 31, CI 39866fc) include it.
+
+The TRIM setup is set by the bank, not by the latch. In run N TRIM moved from code 21 to code 10
+at ss, -40 C, 1.14 V and 1.62 V. The latch captured the new code when TRIM moved as late as
+1.0 ns before EN, but a bank gate passes half of VDDB through its level shifter 14 ns or more after
+TRIM moves. Over 10 to 25 ns after EN the carrier then ran 39.5 MHz above its value over 25 to
+40 ns with a 2.5 ns setup, 7.1 MHz above with 10 ns and 1.0 MHz above with 18 ns, against
+0.8 MHz with the code held from the start. From 25 ns on, a code changed before the burst ran
+1.2 to 1.4 MHz below the same code held static (2.4357 to 2.4359 GHz against 2.4371 GHz), so a
+part is best trimmed and run with TRIM held static across bursts.
 
 ## Electrical characteristics
 
 Figures are worst over the locked corners unless a corner is named. The corners are tt (VDDC
 1.20 V, VDDB 1.80 V, 27 C), ss_cold (1.14 V, 1.62 V, -40 C), ss_hot (1.14 V, 1.62 V, 85 C),
 ff_hot (1.26 V, 1.98 V, 85 C) and ff_hot_lv (1.14 V, 1.62 V, 85 C), with high resistance and
-capacitance at ss and low at ff. Extracted means the whole macro with nipox_osc from its
+capacitance at ss and low at ff. Every figure is taken with VDDC and VDDB held at the pins by
+ideal sources, and because VDDC carries the tank's centre-tap current, the carrier follows the
+impedance of its supply. Extracted means the whole macro with nipox_osc from its
 extraction and every other block as a schematic netlist. Schematic with wire loads means the
 same with nipox_osc from its schematic and the capacitance of its drawn wiring. The runs are
 listed after the table.
@@ -112,7 +127,7 @@ listed after the table.
 | Pushing on VDDC at code 15 | 0.245 MHz/mV | own row, at most 0.05 MHz/mV, not met | tt | extracted | CI 39866fc |
 | Pushing on VDDB at code 15 | -0.041 MHz/mV | own row, at most 0.05 MHz/mV | tt | extracted | CI 39866fc |
 | Share of the drain power delivered to 50 ohms, core off, worst code | 48.0 % | own row, at least 43 % | ss_hot | extracted | CI 39866fc |
-| FSK deviation, VTUNE 0.3 V and 1.5 V | at least +4.27 MHz (ss_cold) and -5.26 MHz (ff_hot) | design target at least 1 MHz each way | every locked corner, code 0 | extracted | CI 39866fc |
+| FSK deviation, VTUNE 0.3 V and 1.5 V against 0.9 V | over 1 MHz each way, no minimum given | design target at least 1 MHz each way | every locked corner, code 0 | extracted | CI 39866fc |
 | Repeat burst, code 0 again 20 ns after code 31 | +1.85 MHz | within 2 MHz | ss_cold | extracted | CI 39866fc |
 | Rail loop phase margin, divider on and off | 60.6 and 54.3 deg | own rows, at least 45 deg | ff_hot | extracted | CI 39866fc |
 | Reference start after PD falls | 5.7 ns, IREF 11.3 uA, before the bias change | starts | ss_cold | schematic | run D |
@@ -120,6 +135,11 @@ listed after the table.
 | Trim yield, parts within 6 MHz | 100 % of 1000, worst 3.15 MHz | at most 6 MHz | five corners with bank mismatch | model | run H |
 | Model against transistors, output power | 0.096 dB | at most 0.7 dB | tt, code 15, 1.20 V | model and extracted | CI 39866fc |
 | Drawn core area (nipox_osc) | 60,547 um2 | none | | layout | CI 39866fc |
+
+The burst bench checks the FSK deviation by reading each shifted carrier 4 to 11 ns after its
+VTUNE step, against a mid-range reference taken 11 to 19 ns after EN, while the varactor and
+the carrier still settle. Its readings depend on those windows and on the time step, so the
+row gives the design target that every locked corner meets and no minimum.
 
 The phase-noise figure is an estimate from `.noise` of the core linearised at its operating
 point and a Leeson fit on the loaded Q of the tank, taken at code 0 because the kit gives an
@@ -141,6 +161,8 @@ on-state thick bank switch negative thermal noise.
 | J | `make tempco` (trim at 27 C, then the chosen code at -40 and 85 C, at tt, ss_hot and ff_hot) | commit f53b219 |
 | K | `signoff sim signoff/nipox.toml model --corner ss_cold,ss_hot,ff_hot,ff_hot_lv` | commit f53b219 |
 | L | `signoff sim signoff/nipox.toml stress_schematic -j 8` (VDDC 1.26 V, VDDB 1.62 and 1.98 V, codes 0 and 31, every locked corner) | commit a844f64 |
+| M | `signoff sim signoff/nipox.toml burst -j 4` (every locked corner) | commit c0cf9bf |
+| N | scratch command benches on `nipox.sim.macro_deck` at ss_cold, not kept: TRIM from code 21 to 10 at 1.0 to 4.0 ns before EN with the latch and bank gates read 21 ns after EN (2 and 10 ps steps), and 60 ns bursts with TRIM moved 2.5, 10 and 18 ns before EN or held at code 10, 2 ps step | circuits of c0cf9bf |
 
 Runs A to G were made before the bias change of f53b219 and are kept where no newer run exists. The circuits of f53b219 and 6827749 are the same.
 
@@ -256,9 +278,10 @@ flow on sky130hd places and routes the cell netlist with the resizer kept off it
 | Failures of the logic benches (RTL, gates, cells and the model) | 0 | 0 | B |
 
 OpenSTA reports a setup slack of 0 for a path into a transparent latch that borrows time
-within its limit. The TRIM paths arrive 2 ns before EN rises, while the code latch is still
-transparent, so they borrow, and their margin to the latch's closing edge is the 2.11 ns
-left of the borrowing limit.
+within its limit. Under the flow's 2 ns constraint the TRIM paths arrive while the code latch
+is still transparent, so they borrow, and their margin to the latch's closing edge at 1.28 V is
+the 2.11 ns left of the borrowing limit. That margin covers the latch only, and the datasheet's
+TRIM setup of 18 ns comes from the transistor runs at 1.14 V (Timing).
 
 The logic bench runs the pin sequences (PD released with EN high and low, EN edges, TRIM
 changed between and during bursts) on the RTL, on the netlist that Yosys writes and on the
