@@ -30,23 +30,28 @@ def cards(lines):
         yield card
 
 
-def totals(lines, nets):
-    """Sum of every capacitor card with a terminal on each net, in farads."""
-    found = {net: 0.0 for net in nets}
-    seen = {net: 0 for net in nets}
+def capacitors(lines):
+    """(first net, second net, farads) of every capacitor card; an extraction with none fails."""
     count = 0
     for card in cards(lines):
         if card[0][0] not in "Cc":
             continue
         if len(card) < 4:
             raise ValueError(f"short capacitor card: {' '.join(card)}")
-        farads = value(card[3])
         count += 1
-        for net in set(card[1:3]) & set(nets):
-            found[net] += farads
-            seen[net] += 1
+        yield card[1], card[2], value(card[3])
     if count == 0:
         raise ValueError("no capacitors in the extraction")
+
+
+def totals(lines, nets):
+    """Sum of every capacitor card with a terminal on each net, in farads."""
+    found = {net: 0.0 for net in nets}
+    seen = {net: 0 for net in nets}
+    for first, second, farads in capacitors(lines):
+        for net in {first, second} & set(nets):
+            found[net] += farads
+            seen[net] += 1
     missing = [net for net in nets if seen[net] == 0]
     if missing:
         raise ValueError(f"no capacitance on {', '.join(missing)}")

@@ -5,7 +5,7 @@ import re
 import sys
 from collections import defaultdict
 
-from layout.drain_balance import cards, value
+from layout.drain_balance import capacitors, cards
 
 GROUND = "VSS"
 
@@ -32,19 +32,10 @@ def couplings(lines, nets):
     Pieces on nets that the schematic does not name (the bank units' inner plates) are left
     out, which leaves the drains a few percent light and errs toward a faster, harder swing.
     """
-    found, count = defaultdict(float), 0
-    for card in cards(lines):
-        if card[0][0] not in "Cc":
-            continue
-        if len(card) < 4:
-            raise ValueError(f"short capacitor card: {' '.join(card)}")
-        farads = value(card[3])
-        count += 1
-        first, second = card[1:3]
+    found = defaultdict(float)
+    for first, second, farads in capacitors(lines):
         if first in nets and second in nets and first != second:
             found[tuple(sorted((first, second), key=nets.index))] += farads
-    if count == 0:
-        raise ValueError("no capacitors in the extraction")
     return found
 
 
