@@ -1507,6 +1507,12 @@ ff_hot_lv code 31 5.5985 ns against 5.5984 ns; stress at ss_cold, code 0, 1.26 a
 and the bank and model benches unchanged. The stress run fell from 133 to 85 s, the burst run
 from 399 to 176 s, tempco at tt from 329 to 101 s of wall time and pushing from 424 to 204 s.
 
+The CI run on 9ce93dc took 2958 s in all, with 2323 s in the spec stage and 315 s in the
+faults, against 2390 s on 39866fc. The start-up bench now simulates its own bursts (about
+2650 s of single-thread time over its ten runs), and the schematic stress rows add twenty runs
+(about 2380 s). The five longest benches were trim, start-up, schematic stress, stress and
+tempco. The run is over the 45-minute aim, and the next saving must come from shorter records.
+
 Reach at the cold fast crossings
 --------------------------------
 
